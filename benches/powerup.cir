@@ -1,0 +1,40 @@
+* DIBOR power-up hold and release
+.include macro.inc
+.include drivers.inc
+.include code.inc
+vtmsel tmsel 0 dc 0
+
+* always-on rail ramp and core LDO
+* The LDO follows a 5 us filtered copy of the always-on rail up to its target, then holds it.
+vsa vdda_s 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+vsc target 0 dc {vcore}
+rrc vdda_s vdda_rc 5k
+crc vdda_rc 0 1n
+bldo vddc_s 0 v = min(v(vdda_rc), v(target))
+vtramp tramp_value 0 dc {tramp}
+bratio ratio 0 v = v(rst_n) / max(v(vddc), 0.1)
+
+.control
+set num_threads=1
+save v(rst_n) v(vddc) v(vdda) v(vdda_s) v(ratio) v(half)
+
+* ramp with a 100 ns step cap, then 60 us more
+let ramp = @vtramp[dc]
+let stop = ramp + 60u
+set stop = "$&stop"
+tran 1n $stop 0 100n uic
+
+* release times
+meas tran t_vddc when v(vddc)=0.4 rise=1
+meas tran t_vdda when v(vdda_s)=2.9999 rise=1
+meas tran t_first when v(ratio)=0.5 rise=1 from=$&t_vddc
+meas tran t_release when v(ratio)=0.5 rise=last
+meas tran release_vdda_v find v(vdda) at=t_first
+let t_end = t_release - 20n
+meas tran held_ratio max v(ratio) from=t_vddc to=t_end
+
+let valid_us = (t_release - t_vdda) * 1e6
+let first_release_us = t_first * 1e6
+echo "first_release_us = $&first_release_us"
+echo "valid_us = $&valid_us"
+.endc

@@ -1,0 +1,90 @@
+#!/usr/bin/env tclsh
+# Trimmed bench runner
+
+# A bench that needs a trimmed code runs in two simulations: the trim search at the production condition,
+# then the bench itself with the code that the search wrote. Usage:
+#   tclsh benches/trimmed.tcl BODY [--here]
+# BODY names benches/BODY.cir. With --here the search keeps the run's own supply and temperature.
+
+set root [pwd]
+set dir $env(SIGNOFF_DIR)
+set header $env(SIGNOFF_HEADER)
+set netlist $env(SIGNOFF_NETLIST)
+set stdcells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+
+proc fail {message} {
+    puts stderr "trimmed: $message"
+    exit 1
+}
+
+if {[llength $argv] < 1 || [llength $argv] > 2} {
+    fail "usage: trimmed.tcl BODY \[--here\]"
+}
+set body [lindex $argv 0]
+set here [expr {[lindex $argv 1] eq "--here"}]
+if {[llength $argv] == 2 && !$here} {
+    fail "unknown option [lindex $argv 1]"
+}
+if {![file exists [file join $root benches $body.cir]]} {
+    fail "no bench body benches/$body.cir"
+}
+
+# Write a deck around bench lines and run it
+proc simulate {name lines} {
+    global dir header netlist stdcells
+    set deck [file join $dir $name.sp]
+    set out [open $deck w]
+    puts $out "* DIBOR $name"
+    puts $out ".include $header"
+    puts $out ".include $netlist"
+    puts $out ".include $stdcells"
+    foreach line $lines {
+        puts $out $line
+    }
+    puts $out ".end"
+    close $out
+    puts "trimmed: running $name"
+    set status [catch {exec ngspice -b $deck 2>@1} log]
+    set file [open [file join $dir $name.log] w]
+    puts $file $log
+    close $file
+    if {$status} {
+        fail "$name: ngspice failed, see $name.log"
+    }
+    foreach line [split $log \n] {
+        if {[regexp {^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small|failed!} $line]} {
+            fail "$name: $line"
+        }
+    }
+    return $log
+}
+
+cd $dir
+
+# Run the trim search
+file delete -force trim_code.inc
+set search [list ".param trim_vdd = [expr {$here ? {{vdd}} : 3.3}]"]
+if {$here} {
+    lappend search ".control" "set trim_here" ".endc"
+}
+lappend search ".include [file join $root benches trim.cir]"
+simulate trim $search
+if {![file exists trim_code.inc]} {
+    fail "the trim search wrote no code"
+}
+set file [open trim_code.inc]
+set text [string trim [read $file]]
+close $file
+if {![regexp {^\.param trimcode = ([0-9]+)$} $text -> code] || $code > 31} {
+    fail "unreadable trim code: $text"
+}
+puts "trimmed: code $code"
+
+# Run the bench with that code
+foreach vvp [glob -nocomplain [file join $root build rtl *.vvp]] {
+    file copy -force $vvp [file tail $vvp]
+}
+set log [simulate $body [list \
+    ".include [file join $dir trim_code.inc]" \
+    ".include [file join $root benches $body.cir]"]]
+puts $log

@@ -1,0 +1,66 @@
+Design review
+=============
+
+The plan was read against the specification before any circuit was drawn, and each fault was worked
+through as a concrete failing case. The table keeps every finding, its fix and the run that covers it.
+Rows are named as they appear in ``signoff/dibor.toml`` and its included limits file. A covering run that is
+not met yet stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - At slow_cold the core rail droops to 0.6 V for 150 ns. An output buffer powered from that rail has
+       about 0.1 V of overdrive, takes 150-200 ns to switch, and the rail recovers before reset is asserted.
+     - High
+     - All buffering is in the always-on domain. The one output inverter has its PMOS source on the core
+       rail and its NMOS gate swinging to the always-on rail.
+     - ``whole`` (0.6 V droop, checked 100 ns after its start) at every corner; ``out_delay`` (vddc 0.6 V,
+       every corner).
+   * - During a 1 ms always-on ramp at slow_cold the core rail reaches 1.2 V with the always-on rail near
+       1.3 V, long before the reference starts. With no bias, ``low`` and ``ok`` float and reset can release.
+     - High
+     - ``rst_req`` has a weak always-on pull-up. Only an NMOS stack gated by ``ok`` and by not-``low`` can
+       pull it down.
+     - ``powerup_held`` at both ramps; ``whole`` plateaus at 1.5 V and 2.0 V; ``ready_early``.
+   * - On a 10 us ramp with a 5 us core-rail time constant, ``ok`` taken at half bias releases reset with
+       the reference still 100 mV low, and reset asserts again.
+     - Medium
+     - ``ok`` compares the bias current with its own rhigh current from the always-on rail, then waits about
+       5 us on a MIM capacitor.
+     - ``powerup_held`` and ``powerup_valid`` with the core-rail time constant in the bench.
+   * - The core rail returns from 0 V with the always-on rail steady. The level shifters hold a stale code
+       until they work at about 1.0 V, and reset releases early.
+     - High
+     - A detector in the always-on domain presets code 31 and clears ``tm_h`` while the core rail is below
+       about 0.7 V. The shifters take the pins' code at 0.8 V.
+     - ``whole`` (collapse and return, held at 0.6, 0.9 and 1.05 V); ``lshift_take`` and
+       ``lshift_preset``.
+   * - At fast_hot a rail step to 1.00 V gives the comparator only 30-45 mV, because the overdrive reaches
+       its input multiplied by vref/trip. A comparator sized for 60 mV misses 100 ns.
+     - Medium
+     - The comparator meets 45 ns for a 30 mV step from 100 mV the other way. The tap settles in 5 ns. vref
+       is decoupled by at least 2 pF. Every bench that needs a code trims it first.
+     - ``response`` at every corner and temperature; ``comp_delay``; ``tap_settle``.
+   * - The plan's R1/R2 of 0.15 came from the reference paper's process. On this kit it gives a bias
+       current temperature coefficient near -1.7e-3 /K, about 10% off at each end of the range.
+     - Medium
+     - R1/R2 is set by a zero-TC sweep of the output transistor on the kit, built from unit rppd resistors.
+     - ``bias_tc`` at every process and supply corner.
+   * - Offset and supply drift also reach the rail multiplied by up to 1.8, leaving little margin in the
+       trim budget. The CI estimate counted runs, not time points.
+     - Medium
+     - Trim at 1.085 V, 2 mV allocations referred to the rail, falling trip by DC search in test mode, 1 ms
+       ramps with a 100 ns step cap. CI's wall time is recorded.
+     - ``trip_trimmed`` and ``trip_trimmed_mismatch``; the wall time in the README.
+   * - During a 1 ms always-on ramp with the core rail already at 1.2 V, the bias settles near 2.2 V and
+       ``ok`` follows 5 us later, so reset releases at about 2.25 V. Nothing senses the always-on rail.
+     - High
+     - ``ready`` holds ``ok`` low until a divider of the always-on rail exceeds vref, which places the
+       release between 2.5 V and 3.0 V. A release below 2.5 V counts as an error.
+     - ``powerup_release_level`` at both ramps; ``ready_release_level``; the first-release check in
+       ``whole``.

@@ -1,0 +1,120 @@
+Design failures
+===============
+
+Each failure met while building the circuits and their benches is kept here with its cause and the fix
+that was made.
+
+Reference core
+--------------
+
+Core stayed at zero current after a 1 us edge
+   Injecting current into the unit-current node cannot start the core while vref is below the threshold
+   voltage. The start-up injector now pulls the mirror gate down instead.
+
+Slow settling after start-up
+   vref overshot to 1.2-1.5 V and discharged at one unit current, so the bias took 20-25 us to settle. The
+   start-up pulse is now set by 70 fF on its sense node.
+
+Core parked at vref = 0.45 V on a 1 ms ramp at slow_cold, -40 C
+   The timed start-up pulse ended as soon as a small current flowed. A second injector, held on by a
+   detector that compares vref with a diode-stack bleed of about 30 nA, now pulls until vref is within about
+   0.1 V of its threshold.
+
+vref moved 10 mV/V with the supply
+   Drain-induced barrier lowering in the loop devices was the cause. NMOS cascodes on a two-diode bias line
+   hold their drains near 0.5 V, which leaves 0.35 mV/V.
+
+Phase margin of 61 degrees at slow_cold, -40 C
+   Only 0.7 uA was left in the second stage. The divider current was cut from 1.5 to 1.0 uA with longer
+   units, and the margin is now at least 68 degrees.
+
+Loop bench read 270 degrees
+   Breaking the loop at the amplifier output unloaded the divider, and the choke was too small. The loop is
+   now broken at the inverting gate with a 1 MH choke.
+
+Bias current 5.09% off at fast_hot, 3.0 V
+   R1/R2 was retuned from 8/22 to 9/22 by the zero-TC sweep.
+
+Signal path
+-----------
+
+Binary-tree tap selector settled in 42 ns
+   Every internal node of the tree hung on the string, 361 fF in all. A one-hot predecoded selector with
+   small NMOS switches loads it with 79 fF, including wires.
+
+Single-piece 10 mV steps shorter than the kit's rhigh minimum
+   A 10 mV step needs about 660 ohm, below the 0.96 um minimum length at practical widths. Steps are built
+   from equal pieces in parallel.
+
+String capacitance from parallel pieces
+   Steps of 2 or 4 parallel pieces carried most of the string's capacitance and took 4.3 ns to settle.
+   The fewest 1 um pieces that reach the minimum length bring it to 1.5 ns.
+
+Comparator second stage left unloaded
+   The second-stage drain was an internal node instead of the ``i2`` port, so ``low`` was wrong. The drain
+   is now ``i2``.
+
+Comparator rising delay of 31-37 ns
+   A 2/2 um second stage loaded the first stage. A 1/1 um device at the same W/L gives 15-18 ns.
+
+Output side
+-----------
+
+Rail detector in ready stuck half-way
+   The PMOS-pair output of the always-on rail detector rose only to the tail node, about 1.6 V, so the
+   gate it enabled sat half on and drew 47 uA. An NMOS common-source stage with a PMOS current load now
+   gives the detector a full swing.
+
+Rail detector forced to "rail low" at fast_hot
+   Its failed-state pull-down was gated by the analog sense node, which sat at 1.18 V. The pull-down is now
+   gated by the inverted bias check.
+
+Bias check judged by an inverter threshold
+   The trip of the bias-current check spread from 0.34 of iok at slow_cold to 1.12 at fast_hot, so iok
+   never counted as good at fast_hot. The check now senses with a PMOS threshold below the always-on
+   rail. This removes the supply dependence and partly cancels the rhigh temperature coefficient, giving
+   0.40 to 0.68 of iok.
+
+Level-shifter preset released too high
+   With a 1 um by 4 um NMOS the core-rail detector of the level shifters released at 0.78 V at
+   slow_cold, too close to the 0.8 V at which the shifters must take the pins' code. The device was widened
+   to 1.5 um, giving 0.64 to 0.75 V.
+
+Reset request lagged the rail at slow_cold
+   The weak pull-up's RC let ``rst_req`` fall below 70% of the always-on rail early in a fast ramp. A
+   7 um by 7 um MIM capacitor from the always-on rail to ``rst_req`` now couples it up with the rail.
+
+Whole circuit and benches
+-------------------------
+
+Whole-circuit operating point did not converge
+   With every block in place, the operating point failed from a cold guess, and code sweeps failed part-way
+   with "timestep too small" at the reference's mirror gate. The reference's start-up node is held by
+   leakage alone, which Newton's method resolves badly. Every bench of the whole circuit now runs a
+   transient from all nodes at 0 V, and the trim search steps the code in a transient instead of solving
+   operating points. A code sweep that stopped early had also read past the end of its vector and kept code
+   31. The search now reads a fixed set of time points, and a missing point fails the run.
+
+``alter`` before the first analysis dropped the operating-point options
+   The transient operating-point settings were lost after an ``alter``. The benches no longer depend on an
+   operating point.
+
+Power-up transient stopped with "timestep too small"
+   Near 2-5 us into the power-up ramp the time step collapsed at the reference's mirror gate. A tighter
+   truncation-error factor (``trtol=1``) lets every bench pass the ramp.
+
+Trim transient stopped at code edges at fast_hot and in mismatch samples
+   The time step still collapsed at the reference's mirror gate when a code edge disturbed the supplies,
+   in every fast_hot run and in about half of the mismatch samples of the first full run. A shunt of
+   1 TOhm from every node to ground (``rshunt=1e12``, 1 pA per volt, well below junction leakage) gives
+   the leakage-held nodes a defined conductance, and the failing fast_hot search then completed.
+
+Trim transient still stops in mismatch samples (open)
+   With the shunt in place, 18 of the 60 mismatch runs of the trip bench still stop at a 10 ns code edge
+   of the trim search, with the same symptom. A separate run of one failing sample (-40 C, sample 11)
+   with 100 ns code edges finished and kept code 19. The edges in the bench are not changed yet, and the
+   cause in the reference core is not found yet, so the three mismatch rows stay pending.
+
+Code steps with ideal edges
+   A code computed with ``floor`` jumped instantly on every pin, and the transient failed at the first code
+   change. The trim pins now switch with 10 ns edges.
