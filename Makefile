@@ -5,7 +5,7 @@ IVERILOG ?= iverilog
 RTL_OUT := build/rtl
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl whole test clean
+.PHONY: all setup rtl bench-tests whole test clean
 
 all: rtl
 
@@ -14,11 +14,23 @@ setup:
 	bash scripts/setup.sh
 
 # Compile the sequencer for ngspice d_cosim
-rtl: $(RTL_OUT)/dibor_seq_cosim.vvp
+rtl: $(RTL_OUT)/dibor_seq_cosim.vvp $(RTL_OUT)/trim_search.vvp
 
 $(RTL_OUT)/dibor_seq_cosim.vvp: rtl/dibor_seq.sv rtl/dibor_seq_cosim.sv
 	mkdir -p $(RTL_OUT)
 	$(IVERILOG) -g2012 -o $@ -s dibor_seq_cosim $^
+
+# Compile the benches' trim search for ngspice d_cosim
+$(RTL_OUT)/trim_search.vvp: benches/trim_search.sv
+	mkdir -p $(RTL_OUT)
+	$(IVERILOG) -g2012 -o $@ -s trim_search $^
+
+# Known-answer test of the trim search: every trip code from none to 31
+bench-tests: benches/trim_search.sv benches/trim_search_tb.sv
+	mkdir -p $(RTL_OUT)
+	$(IVERILOG) -g2012 -o $(RTL_OUT)/trim_search_tb.vvp -s trim_search_tb $^
+	vvp -n $(RTL_OUT)/trim_search_tb.vvp | tee $(RTL_OUT)/trim_search_tb.log
+	grep -q "^trim_search_tb: PASS" $(RTL_OUT)/trim_search_tb.log
 
 # Run the whole-circuit bench at typical and print its reset timeline
 whole: setup rtl
@@ -26,7 +38,7 @@ whole: setup rtl
 	grep -h "trimmed: code\|timeline\|errors =" build/signoff/dibor.sim.whole/spec/whole/*/command.log
 
 # Everything that CI runs: signoff on each configuration, whole
-test: setup rtl
+test: setup rtl bench-tests
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 clean:

@@ -8,14 +8,22 @@ vsa vdda_s 0 dc 0 pwl(0 0 10u {trim_vdd})
 vsc vddc_s 0 dc 0 pwl(0 0 10u 1.085)
 vtmsel tmsel 0 dc 1
 
-* code staircase
-* Code k is applied from 50 us + k us, each bit a pulse train with 10 ns edges. The reference and the
-* bias-good delay have settled by 50 us.
-vbit0 bit0 0 dc 0 pulse(0 1 51u 10n 10n 0.99u 2u)
-vbit1 bit1 0 dc 0 pulse(0 1 52u 10n 10n 1.99u 4u)
-vbit2 bit2 0 dc 0 pulse(0 1 54u 10n 10n 3.99u 8u)
-vbit3 bit3 0 dc 0 pulse(0 1 58u 10n 10n 7.99u 16u)
-vbit4 bit4 0 dc 0 pulse(0 1 66u 10n 10n 15.99u 32u)
+* successive approximation of the code
+* The search holds trial code 16 until 50 us, when the reference and the bias-good delay have
+* settled, then decides one bit at each rising clock edge at 51 to 55 us: a trial bit stays set
+* only if reset is released, which means the code's falling trip lies below the forced rail.
+* Each trial code settles for about 0.9 us. Code edges are 100 ns, as slow as a fuse or register
+* write through the 2k pin resistance; 10 ns edges stopped some mismatch samples with "timestep
+* too small" at the reference's mirror gate.
+vclk clk 0 dc 0 pulse(0 1 51u 5n 5n 0.5u 1u)
+vrun run 0 dc 0 pwl(0 0 50u 0 50.01u 1)
+brel released 0 v = v(rst_n) > v(half) ? 1 : 0
+asearch_in [clk run released] [d_clk d_run d_rel] search_in
+.model search_in adc_bridge(in_low=0.4 in_high=0.6 rise_delay=1n fall_delay=1n)
+asearch [d_clk d_run d_rel] [d_b4 d_b3 d_b2 d_b1 d_b0 d_done] search
+.model search d_cosim(simulation="ivlng" sim_args=["trim_search.vvp"])
+asearch_out [d_b4 d_b3 d_b2 d_b1 d_b0 d_done] [bit4 bit3 bit2 bit1 bit0 done] search_out
+.model search_out dac_bridge(out_low=0 out_high=1 t_rise=100n t_fall=100n)
 
 .control
 set num_threads=1
@@ -24,25 +32,23 @@ if $?trim_here
 else
   option temp=27
 end
-save v(rst_n) v(half)
-tran 5n 82u 0 200n uic
+save v(rst_n) v(half) v(bit4) v(bit3) v(bit2) v(bit1) v(bit0) v(done)
+tran 5n 56u 0 200n uic
 
-* keep the highest code whose falling trip is at or below 1.085 V
-* The rail is read at the end of each code's microsecond. Reset released means the code's falling trip
-* lies below the forced rail.
-set trim_code = -1
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-  let t_read = 50.9u + $code * 1u
-  meas tran level find v(rst_n) at=$&t_read
-  meas tran limit find v(half) at=$&t_read
-  if level > limit
-    set trim_code = $code
-  end
+* read the code once the search is done
+meas tran done_level find v(done) at=56u
+if done_level < 0.5
+  echo "trim: the search did not finish"
+  quit 1
 end
-if $trim_code < 0
-  echo "trim: every code trips above 1.085 V, code 0 is kept"
-  set trim_code = 0
+let trim_code = 0
+foreach bit 4 3 2 1 0
+  meas tran bit_level find v(bit$bit) at=56u
+  let trim_code = trim_code * 2 + (bit_level gt 0.5)
 end
-echo "trim: code $trim_code"
-echo ".param trimcode = $trim_code" > trim_code.inc
+if trim_code = 0
+  echo "trim: code 0; every trial code up to 1 trips above 1.085 V, or code 0 is the answer"
+end
+echo "trim: code $&trim_code"
+echo ".param trimcode = $&trim_code" > trim_code.inc
 .endc

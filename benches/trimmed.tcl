@@ -61,6 +61,14 @@ proc simulate {name lines} {
 
 cd $dir
 
+# Copy the compiled logic for d_cosim: the trim search and the sequencer
+if {![file exists [file join $root build rtl trim_search.vvp]]} {
+    fail "build/rtl/trim_search.vvp is missing; run make rtl"
+}
+foreach vvp [glob -nocomplain [file join $root build rtl *.vvp]] {
+    file copy -force $vvp [file tail $vvp]
+}
+
 # Run the trim search
 file delete -force trim_code.inc
 set search [list ".param trim_vdd = [expr {$here ? {{vdd}} : 3.3}]"]
@@ -81,9 +89,6 @@ if {![regexp {^\.param trimcode = ([0-9]+)$} $text -> code] || $code > 31} {
 puts "trimmed: code $code"
 
 # Run the bench with that code
-foreach vvp [glob -nocomplain [file join $root build rtl *.vvp]] {
-    file copy -force $vvp [file tail $vvp]
-}
 set log [simulate $body [list \
     ".include [file join $dir trim_code.inc]" \
     ".include [file join $root benches $body.cir]"]]

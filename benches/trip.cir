@@ -8,14 +8,14 @@
 * 0.95 V and back at the same rate for the hysteresis.
 vsa vdda_s 0 dc 0 pwl(0 0 10u {vdd})
 vsc vddc_s 0 dc 0 pwl(0 0 10u 1.40 52u 1.40 82u 0.80 83u 1.40 86u 1.40 116u 0.80 117u 1.40 120u 1.40 150u 0.80 151u 1.40 154u 1.40 184u 0.80 185u 1.40 187u 1.25 188u 1.25 203u 0.95 218u 1.25)
-* codes 0, 16, 31 and the trimmed code, one per ramp, with 10 ns edges
-vbit4 bit4 0 dc 0 pwl(0 0 84u 0 84.01u 1 118u 1 118.01u 1 152u 1 152.01u {floor(trimcode/16) - 2*floor(trimcode/32)})
-vbit3 bit3 0 dc 0 pwl(0 0 84u 0 84.01u 0 118u 0 118.01u 1 152u 1 152.01u {floor(trimcode/8) - 2*floor(trimcode/16)})
-vbit2 bit2 0 dc 0 pwl(0 0 84u 0 84.01u 0 118u 0 118.01u 1 152u 1 152.01u {floor(trimcode/4) - 2*floor(trimcode/8)})
-vbit1 bit1 0 dc 0 pwl(0 0 84u 0 84.01u 0 118u 0 118.01u 1 152u 1 152.01u {floor(trimcode/2) - 2*floor(trimcode/4)})
-vbit0 bit0 0 dc 0 pwl(0 0 84u 0 84.01u 0 118u 0 118.01u 1 152u 1 152.01u {floor(trimcode/1) - 2*floor(trimcode/2)})
+* codes 0, 16, 31 and the trimmed code, one per ramp, with 100 ns edges while the rail is high
+vbit4 bit4 0 dc 0 pwl(0 0 84u 0 84.1u 1 118u 1 118.1u 1 152u 1 152.1u {floor(trimcode/16) - 2*floor(trimcode/32)})
+vbit3 bit3 0 dc 0 pwl(0 0 84u 0 84.1u 0 118u 0 118.1u 1 152u 1 152.1u {floor(trimcode/8) - 2*floor(trimcode/16)})
+vbit2 bit2 0 dc 0 pwl(0 0 84u 0 84.1u 0 118u 0 118.1u 1 152u 1 152.1u {floor(trimcode/4) - 2*floor(trimcode/8)})
+vbit1 bit1 0 dc 0 pwl(0 0 84u 0 84.1u 0 118u 0 118.1u 1 152u 1 152.1u {floor(trimcode/2) - 2*floor(trimcode/4)})
+vbit0 bit0 0 dc 0 pwl(0 0 84u 0 84.1u 0 118u 0 118.1u 1 152u 1 152.1u {floor(trimcode/1) - 2*floor(trimcode/2)})
 vcodetrim codetrim 0 dc {trimcode}
-vtmsel tmsel 0 dc 0 pwl(0 1 186u 1 186.01u 0)
+vtmsel tmsel 0 dc 0 pwl(0 1 186u 1 186.1u 0)
 
 .control
 set num_threads=1

@@ -106,12 +106,17 @@ xsi pg t vss vss sg13_hv_nmos w=0.5u l=10u ng=1
 * Hold a second injector on while vref is low
 * The pulse above is timed, and with a 1 ms supply ramp at slow_cold, -40 C the core then sat at
 * vref = 0.45 V, where a few nA keep s high. A diode stack draws a bleed of about 30 nA from
-* vdda (twice that at fast_hot), and a 1/20 copy of it pulls u up against xdet, so xsi2
-* pulls the mirror gate down until vref is within about 0.1 V of Vth, whatever the ramp.
+* vdda (twice that at fast_hot), and a 1/6.5 copy of it pulls u up against xdet, so xsi2
+* pulls the mirror gate down until vref is near its final value, whatever the ramp.
+* The copy sets how close: at 1/20 the injector let go about 0.1 V below the final vref and the
+* core crept the rest, so vref took 53 us to come within 2 mV at slow_cold, -40 C after a 10 us
+* ramp; 1/6.5 gives 16 to 26 us from the ramp start over the six corner and temperature ends
+* (block run of the reference core), and a 1/2 copy held
+* the injector on at fast, -40 C, where it moved the final vref by 20 mV.
 xbp bg bg vdda vdda sg13_hv_pmos w=1u l=4u ng=1
 xbn1 bg bg h1 vss sg13_hv_nmos w=0.5u l=200u ng=1
 xbn2 h1 h1 vss vss sg13_hv_nmos w=0.5u l=200u ng=1
-xbq u bg vdda vdda sg13_hv_pmos w=0.5u l=40u ng=1
+xbq u bg vdda vdda sg13_hv_pmos w=0.5u l=13u ng=1
 xdet u vref vss vss sg13_hv_nmos w=0.5u l=20u ng=1
 xsi2 pg u vss vss sg13_hv_nmos w=0.5u l=40u ng=1
 

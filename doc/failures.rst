@@ -20,6 +20,15 @@ Core parked at vref = 0.45 V on a 1 ms ramp at slow_cold, -40 C
    detector that compares vref with a diode-stack bleed of about 30 nA, now pulls until vref is within about
    0.1 V of its threshold.
 
+Reference crept for tens of microseconds after the second injector let go
+   The second injector let go about 0.1 V below the final vref, where the core's own current is a small
+   part of its final value, so vref crept up the rest of the way: within 2 mV only 53 us after the start
+   of a 10 us ramp at slow_cold, -40 C, and the power-up release came 32.8 us after the rail reached
+   3.0 V. The detector's pull-up copy of the bleed was raised from 1/20 to 1/6.5, which holds the injector
+   until vref is near its final value: 16 to 26 us over the six corner and temperature ends in a block run
+   of the reference core. A 1/2 copy was tried first and held the injector on at fast, -40 C, where the
+   final vref rose by 20 mV; 1/6.5 leaves every final vref where it was, also after a 1 ms ramp.
+
 vref moved 10 mV/V with the supply
    Drain-induced barrier lowering in the loop devices was the cause. NMOS cascodes on a two-diode bias line
    hold their drains near 0.5 V, which leaves 0.35 mV/V.
@@ -109,12 +118,21 @@ Trim transient stopped at code edges at fast_hot and in mismatch samples
    1 TOhm from every node to ground (``rshunt=1e12``, 1 pA per volt, well below junction leakage) gives
    the leakage-held nodes a defined conductance, and the failing fast_hot search then completed.
 
-Trim transient still stops in mismatch samples (open)
-   With the shunt in place, 18 of the 60 mismatch runs of the trip bench still stop at a 10 ns code edge
+Trim transient still stopped in mismatch samples
+   With the shunt in place, 18 of the 60 mismatch runs of the trip bench still stopped at a 10 ns code edge
    of the trim search, with the same symptom. A separate run of one failing sample (-40 C, sample 11)
-   with 100 ns code edges finished and kept code 19. The edges in the bench are not changed yet, and the
-   cause in the reference core is not found yet, so the three mismatch rows stay pending.
+   with 100 ns code edges finished and kept code 19. Every code edge of the benches' searches and of the
+   trip bench now takes 100 ns, as a fuse or register write through the pin resistance would. A run of
+   sample 6 at -40 C then stopped in the trip bench itself, 30 us into the power-up with no edge near,
+   while the reference was still creeping up; see the reference's slow settling above.
+
+Trim search spent most of its time on code edges
+   The search scanned all 32 codes, and each code change cost about 300 time points while the level
+   shifters and the tap selector switched, so the search took twice the points of the trip bench that
+   followed it. The benches' search is now a successive approximation from the top bit, run in Icarus
+   under d_cosim as the tester's side of the production trim; it decides 5 codes in place of 32 and keeps
+   the same code (16 at typ, 20 for sample 6 at -40 C) in about a third of the points.
 
 Code steps with ideal edges
    A code computed with ``floor`` jumped instantly on every pin, and the transient failed at the first code
-   change. The trim pins now switch with 10 ns edges.
+   change. The trim pins now switch with 10 ns edges, and since then with 100 ns edges.
