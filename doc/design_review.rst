@@ -54,8 +54,9 @@ not met yet stands in ``signoff/pending``.
    * - Offset and supply drift also reach the rail multiplied by up to 1.8, leaving little margin in the
        trim budget. The CI estimate counted runs, not time points.
      - Medium
-     - Trim at 1.085 V, 2 mV allocations referred to the rail, falling trip by DC search in test mode, 1 ms
-       ramps with a 100 ns step cap. CI's wall time is recorded.
+     - Trim at 1.085 V, 2 mV allocations referred to the rail, 1 ms ramps with a 100 ns step cap. Operating
+       points of the whole circuit do not converge, so the trim is a successive-approximation search in a
+       transient in test mode, and the falling trip is read on a 20 mV/us ramp. CI's wall time is recorded.
      - ``trip_trimmed`` and ``trip_trimmed_mismatch``; the wall time in the README.
    * - During a 1 ms always-on ramp with the core rail already at 1.2 V, the bias settles near 2.2 V and
        ``ok`` follows 5 us later, so reset releases at about 2.25 V. Nothing senses the always-on rail.

@@ -25,9 +25,10 @@ Reference crept for tens of microseconds after the second injector let go
    part of its final value, so vref crept up the rest of the way: within 2 mV only 53 us after the start
    of a 10 us ramp at slow_cold, -40 C, and the power-up release came 32.8 us after the rail reached
    3.0 V. The detector's pull-up copy of the bleed was raised from 1/20 to 1/6.5, which holds the injector
-   until vref is near its final value: 16 to 26 us over the six corner and temperature ends in a block run
-   of the reference core. A 1/2 copy was tried first and held the injector on at fast, -40 C, where the
-   final vref rose by 20 mV; 1/6.5 leaves every final vref where it was, also after a 1 ms ramp.
+   until vref is near its final value: 16 to 26 us over the six corner and temperature ends in a transient,
+   run by hand, of the reference core's schematic with its amplifier and bias. A 1/2 copy was tried first
+   and held the injector on at fast, -40 C, where the final vref rose by 20 mV; 1/6.5 leaves every final
+   vref where it was, also after a 1 ms ramp. The power-up bench then gave 6.8 us at slow_cold, -40 C.
 
 vref moved 10 mV/V with the supply
    Drain-induced barrier lowering in the loop devices was the cause. NMOS cascodes on a two-diode bias line
@@ -125,6 +126,16 @@ Trim transient still stopped in mismatch samples
    trip bench now takes 100 ns, as a fuse or register write through the pin resistance would. A run of
    sample 6 at -40 C then stopped in the trip bench itself, 30 us into the power-up with no edge near,
    while the reference was still creeping up; see the reference's slow settling above.
+
+Power-up transient stopped at fast_hot, -40 C with no edge near
+   With the faster start-up, the 10 us power-up ramp at fast_hot, -40 C stopped with "timestep too small"
+   at the reference's mirror gate 7.67 us in, while the second injector let go. The stop came at the same
+   time with ``itl4=100``, the trapezoidal method, ``gmin=1e-15``, ``rshunt=1e10`` and ``reltol=1e-3``,
+   and went away with a looser Newton voltage tolerance (``vntol=1e-5``), a looser current tolerance
+   (``abstol=1e-11``) or a changed charge tolerance, each run by hand on that point. Newton's iteration
+   was cycling by a few microvolts on the high-impedance gate. Every simulation now runs with
+   ``vntol=1e-5``: 10 uV, a hundredth of the millivolt figures that the benches read, while ``reltol``
+   stays at 1e-4.
 
 Trim search spent most of its time on code edges
    The search scanned all 32 codes, and each code change cost about 300 time points while the level
