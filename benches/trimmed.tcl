@@ -30,9 +30,25 @@ if {![file exists [file join $root benches $body.cir]]} {
 }
 
 # Write a deck around bench lines and run it
+# A transient that stops with "timestep too small" at the project's tolerances is run once more at the
+# kit's default Newton tolerances (abstol 1 pA, vntol 1 uV), which are tighter; both runs are logged,
+# and a second stop fails the bench. See the design failures for why the project's tolerances differ.
 proc simulate {name lines} {
+    global dir
+    set log [run_deck $name $name $lines]
+    if {[regexp {Timestep too small} $log]} {
+        puts "trimmed: $name stopped with timestep too small; rerun at the kit's default tolerances"
+        if {$name eq "trim"} { file delete -force trim_code.inc }
+        set log [run_deck $name ${name}_retry [linsert $lines 0 ".option abstol=1e-12 vntol=1e-6"]]
+    }
+    check_log $name $log
+    return $log
+}
+
+# Write one deck and run it; return its log
+proc run_deck {name file lines} {
     global dir header netlist stdcells
-    set deck [file join $dir $name.sp]
+    set deck [file join $dir $file.sp]
     set out [open $deck w]
     puts $out "* DIBOR $name"
     puts $out ".include $header"
@@ -43,20 +59,24 @@ proc simulate {name lines} {
     }
     puts $out ".end"
     close $out
-    puts "trimmed: running $name"
+    puts "trimmed: running $file"
     set status [catch {exec ngspice -b $deck 2>@1} log]
-    set file [open [file join $dir $name.log] w]
-    puts $file $log
-    close $file
-    if {$status} {
-        fail "$name: ngspice failed, see $name.log"
+    set handle [open [file join $dir $file.log] w]
+    puts $handle $log
+    close $handle
+    if {$status && ![regexp {Timestep too small} $log]} {
+        fail "$file: ngspice failed, see $file.log"
     }
+    return $log
+}
+
+# Fail on any error line of a log
+proc check_log {name log} {
     foreach line [split $log \n] {
         if {[regexp {^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small|failed!} $line]} {
             fail "$name: $line"
         }
     }
-    return $log
 }
 
 cd $dir

@@ -133,9 +133,19 @@ Power-up transient stopped at fast_hot, -40 C with no edge near
    time with ``itl4=100``, the trapezoidal method, ``gmin=1e-15``, ``rshunt=1e10`` and ``reltol=1e-3``,
    and went away with a looser Newton voltage tolerance (``vntol=1e-5``), a looser current tolerance
    (``abstol=1e-11``) or a changed charge tolerance, each run by hand on that point. Newton's iteration
-   was cycling by a few microvolts on the high-impedance gate. Every simulation now runs with
-   ``vntol=1e-5``: 10 uV, a hundredth of the millivolt figures that the benches read, while ``reltol``
-   stays at 1e-4.
+   was cycling on the high-impedance gate. Every simulation then ran with ``vntol=1e-5``: 10 uV, a
+   hundredth of the millivolt figures that the benches read, while ``reltol`` stays at 1e-4.
+
+Whole-circuit transient stopped at fast_hot, -40 C on the 1.5 V plateau
+   With ``vntol=1e-5`` the next full run stopped the whole-circuit bench at fast_hot, -40 C, 5.5 us in,
+   on the always-on rail's 1.5 V plateau, again at the reference's mirror gate; ``vntol=1e-4`` stopped at
+   the same time, and ``abstol=1e-11`` (10 pA, a six-thousandth of the reference's 60 nA unit current)
+   ran through with no error, each run by hand on that point. The stops move with any small change of
+   the circuit or the tolerances and always name the same gate, so the cause is taken as Newton's
+   iteration on the nanoampere currents there, not as a fault of the circuit; it is not proven. Every
+   simulation now runs with ``abstol=1e-11`` and ``vntol=1e-5``, and the runner of the trimmed benches
+   runs a transient that still stops once more at the kit's default, tighter tolerances, logging both;
+   a second stop fails the bench.
 
 Trim search spent most of its time on code edges
    The search scanned all 32 codes, and each code change cost about 300 time points while the level

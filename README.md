@@ -126,6 +126,11 @@ keeps the highest code whose falling trip is at or below the forced rail while t
 It then runs the bench at its own corner with that code. `make test` first runs a known-answer test of the
 search (`benches/trim_search_tb.sv`, every trip code from none to 31). Every bench of the whole circuit is a transient from all nodes at 0 V, because operating points of
 the whole circuit do not converge reliably with the reference's leakage-held start-up node.
+Every simulation runs with `reltol=1e-4`, Gear integration, `trtol=1`, a 1 TOhm shunt from every node
+(`rshunt=1e12`) and Newton tolerances of 10 uV and 10 pA (`vntol=1e-5 abstol=1e-11`), set once in
+`signoff/dibor.toml`; the design failures list the transient stops that led to each of these. A trimmed
+bench whose transient still stops with "timestep too small" is run once more at the kit's default, tighter
+Newton tolerances, and its log says so; a second stop fails the bench.
 
 ## Tools
 
