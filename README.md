@@ -23,28 +23,28 @@ comparator.
 
 ## Results
 
-The table is the specification table of the CI run of 24 December 2026 (`make test`, that is `signoff run signoff/dibor.toml`, on a clean clone). Every figure comes from the schematic with estimated wire loads; none comes from an extracted layout or from the model, which are not built yet. Where names the corner and point of the worst figure. Rows that are not met stand in `signoff/pending` with their reasons.
+The table is the specification table of the CI run of 25 December 2026 (`make test`, that is `signoff run signoff/dibor.toml`, on a clean clone of commit 38f3e20, whose circuits, benches and configuration are unchanged since). Every figure comes from the schematic with estimated wire loads; none comes from an extracted layout or from the model, which are not built yet. The Where column names the corner and point of the worst figure. Rows that are not met stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | whole circuit: power-up hold, release, droop assert, recovery release; wrong reset states counted | at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
 | whole circuit as above, at every corner and both temperature ends | at most 0 | 0 |  | typ temp=-40 | 0 | 0 | met on the schematic |
-| falling trip of the core rail with the trimmed code | at least 1.05, at most 1.11 | 1.0665 | V | slow_cold temp=85 | 1.0665 | 1.0774 | met on the schematic |
-| falling trip with the trimmed code, mismatch samples | at least 1.05, at most 1.11 |  | V |  |  |  | not measured |
-| falling trip at the mid code (16) less 1.08 V, before trim; reported, gates nothing | no limit | -9.18 | mV | typ temp=-40 | -70.7 | 55.92 | measured on the schematic (stretch) |
-| the lesser of 1.08 V less the code-0 falling trip and the code-31 falling trip less 1.08 V, at the run's temperature and supply | at least 0 | 73.11 | mV | fast_hot temp=-40 | 73.11 | 147.24 | met on the schematic |
-| trim range margin, mismatch samples | at least 0 |  | mV |  |  |  | not measured |
-| rising less falling trip of the core rail, trimmed code, normal mode | at least 20, at most 40 | 34.241 | mV | slow_cold temp=85 | 31.285 | 34.241 | met on the schematic |
-| hysteresis, mismatch samples | at least 20, at most 40 |  | mV |  |  |  | not measured |
-| from the start of a 1.20 to 1.00 V core-rail step with a 10 ns edge to reset asserted | at most 100 | 27.32 | ns | slow_cold temp=85 | 22.03 | 27.32 | met on the schematic |
-| stretch: the same response within 50 ns | at most 50 | 27.32 | ns | slow_cold temp=85 | 22.03 | 27.32 | met on the schematic (stretch) |
-| highest reset-output level over the core rail before the final release, while the core rail is above 0.4 V | at most 0.3 | 0.035024 |  | fast_hot temp=-40 tramp=0.001 | 3.932e-06 | 0.035024 | met on the schematic |
-| final release less the time the always-on rail reaches 3.0 V | at most 20 | 32.811 | us | slow_cold temp=-40 tramp=1e-05 | -117.7 | 32.811 | missed on the schematic |
+| falling trip of the core rail with the trimmed code | at least 1.05, at most 1.11 | 1.0666 | V | slow_cold temp=85 | 1.0666 | 1.0774 | met on the schematic |
+| falling trip with the trimmed code, mismatch samples | at least 1.05, at most 1.11 | 1.1036 | V | typ temp=-40 sample 3 | 1.0636 | 1.1036 | met on the schematic |
+| falling trip at the mid code (16) less 1.08 V, before trim; reported, gates nothing | no limit | -9.18 | mV | typ temp=-40 | -70.76 | 55.92 | measured on the schematic (stretch) |
+| the lesser of 1.08 V less the code-0 falling trip and the code-31 falling trip less 1.08 V, at the run's temperature and supply | at least 0 | 73.1 | mV | fast_hot temp=-40 | 73.1 | 147.24 | met on the schematic |
+| trim range margin, mismatch samples | at least 0 | 77.5 | mV | typ temp=-40 sample 3 | 77.5 | 159.6 | met on the schematic |
+| rising less falling trip of the core rail, trimmed code, normal mode | at least 20, at most 40 | 34.247 | mV | slow_cold temp=85 | 31.303 | 34.247 | met on the schematic |
+| hysteresis, mismatch samples | at least 20, at most 40 | 36.127 | mV | typ temp=27 sample 15 | 31.469 | 36.127 | met on the schematic |
+| from the start of a 1.20 to 1.00 V core-rail step with a 10 ns edge to reset asserted | at most 100 | 27.31 | ns | slow_cold temp=85 | 22.03 | 27.31 | met on the schematic |
+| stretch: the same response within 50 ns | at most 50 | 27.31 | ns | slow_cold temp=85 | 22.03 | 27.31 | met on the schematic (stretch) |
+| highest reset-output level over the core rail before the final release, while the core rail is above 0.4 V | at most 0.3 | 0.03503 |  | fast_hot temp=-40 tramp=0.001 | 3.8631e-06 | 0.03503 | met on the schematic |
+| final release less the time the always-on rail reaches 3.0 V | at most 20 | 6.7771 | us | slow_cold temp=-40 tramp=1e-05 | -117.7 | 6.7771 | met on the schematic |
 | largest deviation of the comparator bias current from its 27 C value over -40 to 85 C | at most 5 | 4.6941 | % | fast_hot vdd=3.0 | 3.5782 | 4.6941 | met on the schematic |
-| both rails together, idle, core rail at 1.2 V, taken from a transient | at most 60 | 34.802 | uA | typ | 34.802 | 34.802 | met on the schematic |
+| both rails together, idle, core rail at 1.2 V, taken from a transient | at most 60 | 34.806 | uA | typ | 34.806 | 34.806 | met on the schematic |
 | code shifted out by the sequencer in d_cosim against the static trip code, core rail forced to 1.085 V | at most 1 | 0 | steps | typ | 0 | 0 | met on the schematic |
 | least phase margin over every feedback loop of the design | at least 60 | 68.29 | deg | fast_hot temp=-40 | 68.29 | 79.653 | met on the schematic |
-| from a 1 us always-on edge, all nodes at 0 V, to the comparator bias current within 5% of its final value | at most 20 | 12.303 | us | typ temp=-40 | 7.6783 | 12.303 | met on the schematic |
+| from a 1 us always-on edge, all nodes at 0 V, to the comparator bias current within 5% of its final value | at most 20 | 12.936 | us | slow_cold temp=-40 | 7.7791 | 12.936 | met on the schematic |
 | real-number model's falling trip against the transistors', same corner, parameters from block runs | at most 5 |  | mV |  |  |  | not measured |
 | self-checking bench of the sequencer around the model | at most 0 |  |  |  |  |  | not measured |
 | outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
@@ -57,36 +57,34 @@ The table is the specification table of the CI run of 24 December 2026 (`make te
 | rst_req edge to rst_n at half of a 0.6 V core rail, one sg13g2_buf_4 input and 100 fF | at most 10 | 0.37713 | ns | slow_cold | 0.34841 | 0.37713 | met on the schematic |
 | wrong shifter outputs after codes 0, 21, 10 and 31 with the core rail at 0.8 V and 1.2 V | at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
 | shifter outputs not at code 31 and tm_h = 0 while the core rail ramps from 0 to 0.6 V | at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
-| rst_req released while the bias is absent or the always-on rail is below 2.5 V | at most 0 |  |  |  |  |  | not measured |
-| always-on rail level at which rst_req falls during a 1 ms ramp to 3.3 V | at least 2.5, at most 3 |  | V |  |  |  | not measured |
-| comparator delay, vtap stepping 30 mV below vref from 100 mV above, PMOS mirror bias | at most 45 | 12.866 | ns | slow_cold temp=85 | 9.3518 | 12.866 | met on the schematic |
-| comparator delay, vtap stepping 30 mV above vref from 100 mV below | at most 45 | 17.748 | ns | slow_cold temp=85 | 15.528 | 17.748 | met on the schematic |
-| vtap within 1 mV of its final value after a 1.20 to 1.00 V core-rail step with a 10 ns edge, code 16 | at most 5 | 19.647 | ns | slow_cold | 12.215 | 19.647 | missed on the schematic |
+| rst_req released while the bias is absent or the always-on rail is below 2.5 V | at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
+| always-on rail level at which rst_req falls during a 1 ms ramp to 3.3 V | at least 2.5, at most 3 | 2.7642 | V | slow_cold | 2.7607 | 2.7642 | met on the schematic |
+| comparator delay, vtap stepping 30 mV below vref from 100 mV above, PMOS mirror bias | at most 45 | 12.865 | ns | slow_cold temp=85 | 9.3514 | 12.865 | met on the schematic |
+| comparator delay, vtap stepping 30 mV above vref from 100 mV below | at most 45 | 17.751 | ns | slow_cold temp=85 | 15.528 | 17.751 | met on the schematic |
+| vtap within 1 mV of its final value after a 1.20 to 1.00 V core-rail step with a 10 ns edge, code 16 | at most 5 | 19.639 | ns | slow_cold | 12.211 | 19.639 | missed on the schematic |
 
-In that run the two ready rows stopped with a configuration error, because their bench ramps the
-always-on rail itself and never reads the corner's supply. The rows now carry that reason. The ready bench
-was then run alone at typical (`signoff sim signoff/dibor.toml ready --corner typ`): 0 early releases, and
-release at 2.762 V.
-
-The CI run took 63 min 15 s of wall time and 483 min of CPU time on 8 cores, well above the 20 minutes
-aimed at. The times below run from each bench's first start to its last log, with benches overlapping.
+The CI run took 42 min 57 s of wall time on 8 cores, above the 20 minutes aimed at; its simulations ran for
+340 min in all, summed from each run folder's first and last file times. In that run one transient, the
+10 us power-up at slow_cold, -40 C, stopped with "timestep too small" and was run again at the kit's
+default tolerances, as the bench runner does; the row's 6.78 us comes from that second run.
+The times below run from each bench's first start to its last log, with benches overlapping.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| trip | 69 | 44.4 |
-| powerup | 12 | 13.6 |
-| whole | 10 | 10.2 |
-| step | 9 | 9.2 |
-| testmode | 3 | 5.8 |
-| tapsettle | 3 | 1.2 |
-| iq | 1 | 0.7 |
-| startup | 9 | 0.3 |
+| trip | 69 | 32.5 |
+| whole | 10 | 6.8 |
+| powerup | 12 | 6.1 |
+| step | 9 | 5.2 |
+| testmode | 3 | 2.4 |
+| tapsettle | 3 | 1.4 |
+| iq | 1 | 0.6 |
+| ready | 3 | 0.5 |
 | ibias | 9 | 0.2 |
-| compdelay | 6 | 0.1 |
-| loops | 9 | 0.1 |
+| compdelay | 6 | 0.2 |
+| startup | 9 | 0.2 |
 | lshift | 3 | 0.1 |
+| loops | 9 | 0.1 |
 | outdelay | 3 | 0.0 |
-
 
 ## Set-up and use
 
