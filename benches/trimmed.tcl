@@ -33,10 +33,11 @@ if {![file exists [file join $root benches $body.cir]]} {
 # A transient that stops with "timestep too small" at the project's tolerances is run once more at the
 # kit's default Newton tolerances (abstol 1 pA, vntol 1 uV), which are tighter; both runs are logged,
 # and a second stop fails the bench. See the design failures for why the project's tolerances differ.
+set stopped {Timestep too small}
 proc simulate {name lines} {
-    global dir
+    global stopped
     set log [run_deck $name $name $lines]
-    if {[regexp {Timestep too small} $log]} {
+    if {[regexp $stopped $log]} {
         puts "trimmed: $name stopped with timestep too small; rerun at the kit's default tolerances"
         if {$name eq "trim"} { file delete -force trim_code.inc }
         set log [run_deck $name ${name}_retry [linsert $lines 0 ".option abstol=1e-12 vntol=1e-6"]]
@@ -47,7 +48,7 @@ proc simulate {name lines} {
 
 # Write one deck and run it; return its log
 proc run_deck {name file lines} {
-    global dir header netlist stdcells
+    global dir header netlist stdcells stopped
     set deck [file join $dir $file.sp]
     set out [open $deck w]
     puts $out "* DIBOR $name"
@@ -64,7 +65,7 @@ proc run_deck {name file lines} {
     set handle [open [file join $dir $file.log] w]
     puts $handle $log
     close $handle
-    if {$status && ![regexp {Timestep too small} $log]} {
+    if {$status && ![regexp $stopped $log]} {
         fail "$file: ngspice failed, see $file.log"
     }
     return $log

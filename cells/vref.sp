@@ -111,8 +111,8 @@ xsi pg t vss vss sg13_hv_nmos w=0.5u l=10u ng=1
 * The copy sets how close: at 1/20 the injector let go about 0.1 V below the final vref and the
 * core crept the rest, so vref took 53 us to come within 2 mV at slow_cold, -40 C after a 10 us
 * ramp; 1/6.5 gives 16 to 26 us from the ramp start over the six corner and temperature ends
-* (block run of the reference core), and a 1/2 copy held
-* the injector on at fast, -40 C, where it moved the final vref by 20 mV.
+* (block run of the reference core), and a 1/2 copy held the injector on at fast, -40 C, where
+* it moved the final vref by 20 mV.
 xbp bg bg vdda vdda sg13_hv_pmos w=1u l=4u ng=1
 xbn1 bg bg h1 vss sg13_hv_nmos w=0.5u l=200u ng=1
 xbn2 h1 h1 vss vss sg13_hv_nmos w=0.5u l=200u ng=1
