@@ -23,7 +23,7 @@ comparator.
 
 ## Results
 
-The table is the specification table of the CI run of 25 December 2026 (`make test`, that is `signoff run signoff/dibor.toml`, on a clean clone of commit 38f3e20, whose circuits, benches and configuration are unchanged since). Every figure comes from the schematic with estimated wire loads; none comes from an extracted layout or from the model, which are not built yet. The Where column names the corner and point of the worst figure. Rows that are not met stand in `signoff/pending` with their reasons.
+The table is the specification table of the CI run of 25 December 2026 (`make test`, that is `signoff run signoff/dibor.toml`, on a clean clone of commit 8efcaba, whose circuits, benches and configuration are unchanged since). Every figure comes from the schematic with estimated wire loads; none comes from an extracted layout or from the model, which are not built yet. The Where column names the corner and point of the worst figure. Rows that are not met stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -63,25 +63,25 @@ The table is the specification table of the CI run of 25 December 2026 (`make te
 | comparator delay, vtap stepping 30 mV above vref from 100 mV below | at most 45 | 17.751 | ns | slow_cold temp=85 | 15.528 | 17.751 | met on the schematic |
 | vtap within 1 mV of its final value after a 1.20 to 1.00 V core-rail step with a 10 ns edge, code 16 | at most 5 | 19.639 | ns | slow_cold | 12.211 | 19.639 | missed on the schematic |
 
-The CI run took 42 min 57 s of wall time on 8 cores, above the 20 minutes aimed at; its simulations ran for
-340 min in all, summed from each run folder's first and last file times. In that run one transient, the
+The CI run took 40 min 19 s of wall time on 8 cores, above the 20 minutes aimed at; its simulations ran for
+319 min in all, summed from each run folder's first and last file times. In that run one transient, the
 10 us power-up at slow_cold, -40 C, stopped with "timestep too small" and was run again at the kit's
 default tolerances, as the bench runner does; the row's 6.78 us comes from that second run.
 The times below run from each bench's first start to its last log, with benches overlapping.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| trip | 69 | 32.5 |
-| whole | 10 | 6.8 |
+| trip | 69 | 29.7 |
+| whole | 10 | 6.5 |
 | powerup | 12 | 6.1 |
-| step | 9 | 5.2 |
-| testmode | 3 | 2.4 |
+| step | 9 | 4.5 |
+| testmode | 3 | 2.8 |
 | tapsettle | 3 | 1.4 |
 | iq | 1 | 0.6 |
-| ready | 3 | 0.5 |
+| ready | 3 | 0.6 |
+| startup | 9 | 0.3 |
+| compdelay | 6 | 0.3 |
 | ibias | 9 | 0.2 |
-| compdelay | 6 | 0.2 |
-| startup | 9 | 0.2 |
 | lshift | 3 | 0.1 |
 | loops | 9 | 0.1 |
 | outdelay | 3 | 0.0 |
