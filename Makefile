@@ -5,7 +5,7 @@ IVERILOG ?= iverilog
 RTL_OUT := build/rtl
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl bench-tests whole test clean
+.PHONY: all setup rtl bench-tests whole test crossings mismatch clean
 
 all: rtl
 
@@ -40,6 +40,15 @@ whole: setup rtl
 # Everything that CI runs: signoff on each configuration, whole
 test: setup rtl bench-tests
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+
+# Block benches at the crossings, outside CI; results in build/crossings/summary.txt
+crossings: setup rtl
+	tclsh scripts/crossings.tcl
+
+# Reference mismatch run, outside CI: 200 seeds of the block bench, then the trimmed trip
+# bench on the worst five; results in build/mismatch
+mismatch: setup rtl
+	tclsh scripts/mismatch.tcl
 
 clean:
 	rm -rf build

@@ -14,7 +14,7 @@ set num_threads=1
 save i(vsa) i(vsc) v(rst_n)
 
 * power up with the mid code, then idle
-tran 2n 80u 0 100n uic
+tran 2n 80u 0 500n uic
 meas tran idda avg i(vsa) from=60u to=80u
 meas tran iddc avg i(vsc) from=60u to=80u
 meas tran rst_n_v find v(rst_n) at=80u

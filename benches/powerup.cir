@@ -18,11 +18,17 @@ bratio ratio 0 v = v(rst_n) / max(v(vddc), 0.1)
 set num_threads=1
 save v(rst_n) v(vddc) v(vdda) v(vdda_s) v(ratio) v(half)
 
-* ramp with a 100 ns step cap, then 60 us more
+* ramp, then 60 us more
+* The step cap is a thousandth of the ramp and at least 100 ns.
 let ramp = @vtramp[dc]
 let stop = ramp + 60u
+let cap = ramp / 1000
+if cap < 100n
+  let cap = 100n
+end
 set stop = "$&stop"
-tran 1n $stop 0 100n uic
+set cap = "$&cap"
+tran 1n $stop 0 $cap uic
 
 * release times
 meas tran t_vddc when v(vddc)=0.4 rise=1

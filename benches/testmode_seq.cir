@@ -1,18 +1,28 @@
 * DIBOR test mode, sequencer run
 .include macro.inc
 .include drivers.inc
-vsa vdda_s 0 dc {vdd}
-vsc vddc_s 0 dc 1.085
+
+* The sequencer runs first. Then the circuit is read again without it, because its Icarus run
+* can only start once, and the falling trips of the codes around the sequencer's code give the
+* static trip code.
+.param phase = 0
+.param seq_code = 16
+.func probe(k) {min(max(seq_code - 1 + k, 0), 31)}
+.func bit(code, n) {floor(code / 2**n) - 2 * floor(code / 2**(n + 1))}
+
+.if (phase == 0)
+
+* rails from 0 V, core rail forced to 1.085 V
+vsa vdda_s 0 dc 0 pwl(0 0 5u {vdd})
+vsc vddc_s 0 dc 0 pwl(0 0 5u 1.085)
 
 * tester signals at the core-rail level
-* The clock runs at 1 MHz. The tester holds test mode, releases its reset at 2 us and starts at 5 us.
+* The clock runs at 1 MHz. The tester holds test mode, releases its reset at 2 us and starts at
+* 30 us, once the macro has powered up.
 vclk clk_a 0 dc 0 pulse(0 1.085 0.5u 5n 5n 0.495u 1u)
 vrst rst_tst_a 0 dc 0 pwl(0 0 2u 0 2.01u 1.085)
-vstart start_a 0 dc 0 pwl(0 0 5u 0 5.01u 1.085)
+vstart start_a 0 dc 0 pwl(0 0 30u 0 30.01u 1.085)
 vfuse fuse_a 0 dc 0
-
-* static code from the search run
-vstatic static_node 0 dc {trimcode}
 
 * test mode held by the tester, code from the sequencer
 vtmsel tmsel 0 dc 1
@@ -27,13 +37,38 @@ aseq [d_clk d_rst d_start d_tm d_trip d_f4 d_f3 d_f2 d_f1 d_f0]
 adac [d_t4 d_t3 d_t2 d_t1 d_t0 d_so d_done] [bit4 bit3 bit2 bit1 bit0 so done] dac_unit
 .model dac_unit dac_bridge(out_low=0 out_high=1 t_rise=2n t_fall=2n)
 
+.else
+
+* static trips of four codes, from seq_code - 1 up
+* After power-up in test mode the core rail falls from 1.15 to 1.02 V at 5 mV/us once for each
+* code, and returns to 1.15 V before the next code is set with 100 ns edges.
+vsa vdda_s 0 dc 0 pwl(0 0 5u {vdd})
+vsc vddc_s 0 dc 0 pwl(0 0 5u 1.15 30u 1.15 56u 1.02 58u 1.15 62u 1.15 88u 1.02 90u 1.15
++ 94u 1.15 120u 1.02 122u 1.15 126u 1.15 152u 1.02)
+vtmsel tmsel 0 dc 1
+vbit4 bit4 0 dc 0 pwl(0 {bit(probe(0), 4)} 59u {bit(probe(0), 4)} 59.1u {bit(probe(1), 4)}
++ 91u {bit(probe(1), 4)} 91.1u {bit(probe(2), 4)} 123u {bit(probe(2), 4)} 123.1u {bit(probe(3), 4)})
+vbit3 bit3 0 dc 0 pwl(0 {bit(probe(0), 3)} 59u {bit(probe(0), 3)} 59.1u {bit(probe(1), 3)}
++ 91u {bit(probe(1), 3)} 91.1u {bit(probe(2), 3)} 123u {bit(probe(2), 3)} 123.1u {bit(probe(3), 3)})
+vbit2 bit2 0 dc 0 pwl(0 {bit(probe(0), 2)} 59u {bit(probe(0), 2)} 59.1u {bit(probe(1), 2)}
++ 91u {bit(probe(1), 2)} 91.1u {bit(probe(2), 2)} 123u {bit(probe(2), 2)} 123.1u {bit(probe(3), 2)})
+vbit1 bit1 0 dc 0 pwl(0 {bit(probe(0), 1)} 59u {bit(probe(0), 1)} 59.1u {bit(probe(1), 1)}
++ 91u {bit(probe(1), 1)} 91.1u {bit(probe(2), 1)} 123u {bit(probe(2), 1)} 123.1u {bit(probe(3), 1)})
+vbit0 bit0 0 dc 0 pwl(0 {bit(probe(0), 0)} 59u {bit(probe(0), 0)} 59.1u {bit(probe(1), 0)}
++ 91u {bit(probe(1), 0)} 91.1u {bit(probe(2), 0)} 123u {bit(probe(2), 0)} 123.1u {bit(probe(3), 0)})
+vprobe0 probe0 0 dc {probe(0)}
+vprobe1 probe1 0 dc {probe(1)}
+vprobe2 probe2 0 dc {probe(2)}
+vprobe3 probe3 0 dc {probe(3)}
+
+.endif
+
 .control
 set num_threads=1
-save v(so) v(done) v(clk_a) v(rst_n)
 
-* search with the sequencer, then read the shifted code
-* The tester holds test mode and the Icarus run can only start once, so this is the only analysis.
-tran 2n 80u 0 50n
+* search with the sequencer from all nodes at 0 V, then read the shifted code
+save v(so) v(done) v(clk_a) v(rst_n)
+tran 2n 100u 0 100n uic
 meas tran t_done when v(done)=0.5 rise=1
 let seq_code = 0
 foreach bit 4 3 2 1 0
@@ -41,10 +76,40 @@ foreach bit 4 3 2 1 0
   meas tran so_bit find v(so) at=$&t_bit
   let seq_code = seq_code * 2 + (so_bit gt 0.5)
 end
+set seq_code = "$&seq_code"
+echo "seq_code = $seq_code"
 
-let static_code = @vstatic[dc]
-let code_error_steps = abs(seq_code - static_code)
+* falling trips of the codes around it
+* Each window holds the trip of a code within a step of the sequencer's code, so a trip outside
+* it fails its measure and the run.
+alterparam phase = 1
+alterparam seq_code = $seq_code
+reset
+save v(rst_n) v(half) v(vddc)
+tran 2n 152u 0 500n uic
+set static_code = -1
+foreach window 0 1 2 3
+  let start = 30u + $window * 32u
+  let stop = start + 26u
+  meas tran t_trip when v(rst_n)=v(half) fall=1 from=$&start to=$&stop
+  meas tran trip_v find v(vddc) at=t_trip
+  let code = @vprobe$window[dc]
+  echo "code $&code falls at $&trip_v V"
+  if trip_v le 1.085
+    set static_code = "$&code"
+  end
+  unlet t_trip
+  unlet trip_v
+end
+
+* the static trip code is the highest code whose falling trip is at or below 1.085 V
+* With no such code among the four, the static code lies at least two steps below.
+if $static_code < 0
+  let static_code = $seq_code - 2
+else
+  let static_code = $static_code
+end
+let code_error_steps = abs($seq_code - static_code)
 echo "static_code = $&static_code"
-echo "seq_code = $&seq_code"
 echo "code_error_steps = $&code_error_steps"
 .endc

@@ -3,20 +3,18 @@
 .include drivers.inc
 
 * power-up at the trim condition, test mode
-* The runner sets trim_vdd, and sets trim_here to keep the run's own temperature.
-vsa vdda_s 0 dc 0 pwl(0 0 10u {trim_vdd})
-vsc vddc_s 0 dc 0 pwl(0 0 10u 1.085)
+vsa vdda_s 0 dc 0 pwl(0 0 5u 3.3)
+vsc vddc_s 0 dc 0 pwl(0 0 5u 1.085)
 vtmsel tmsel 0 dc 1
 
 * successive approximation of the code
-* The search holds trial code 16 until 50 us, when the reference and the bias-good delay have
-* settled, then decides one bit at each rising clock edge at 51 to 55 us: a trial bit stays set
-* only if reset is released, which means the code's falling trip lies below the forced rail.
-* Each trial code settles for about 0.9 us. Code edges are 100 ns, as slow as a fuse or register
-* write through the 2k pin resistance; 10 ns edges stopped some mismatch samples with "timestep
-* too small" at the reference's mirror gate.
-vclk clk 0 dc 0 pulse(0 1 51u 5n 5n 0.5u 1u)
-vrun run 0 dc 0 pwl(0 0 50u 0 50.01u 1)
+* The search holds trial code 16 until 40 us, when the reference has settled, then decides one
+* bit at each rising clock edge from 41 to 45 us: a trial bit stays set only if reset is
+* released, which means that the code's falling trip lies below the forced rail. Code edges
+* take 100 ns, as slow as a fuse or register write through the 2k pin resistance; 10 ns edges
+* stopped some mismatch samples with "timestep too small" at the reference's mirror gate.
+vclk clk 0 dc 0 pulse(0 1 41u 5n 5n 0.5u 1u)
+vrun run 0 dc 0 pwl(0 0 40u 0 40.01u 1)
 brel released 0 v = v(rst_n) > v(half) ? 1 : 0
 asearch_in [clk run released] [d_clk d_run d_rel] search_in
 .model search_in adc_bridge(in_low=0.4 in_high=0.6 rise_delay=1n fall_delay=1n)
@@ -27,23 +25,30 @@ asearch_out [d_b4 d_b3 d_b2 d_b1 d_b0 d_done] [bit4 bit3 bit2 bit1 bit0 done] se
 
 .control
 set num_threads=1
-if $?trim_here
-  echo "trim: search at the run's own temperature and supply"
-else
-  option temp=27
+option temp=27
+save v(rst_n) v(half) v(xdut.vref) v(bit4) v(bit3) v(bit2) v(bit1) v(bit0) v(done)
+tran 5n 46u 0 500n uic
+
+* check that the reference held still during the search
+* A reference that still moves by 1 mV, 1.35 mV on the rail, could misplace the code by a step.
+meas tran vref_start find v(xdut.vref) at=40u
+meas tran vref_end find v(xdut.vref) at=46u
+let drift_mv = abs(vref_end - vref_start) * 1000
+echo "trim: vref moved $&drift_mv mV during the search"
+if drift_mv > 1
+  echo "trim: the reference had not settled when the search started"
+  quit 1
 end
-save v(rst_n) v(half) v(bit4) v(bit3) v(bit2) v(bit1) v(bit0) v(done)
-tran 5n 56u 0 200n uic
 
 * read the code once the search is done
-meas tran done_level find v(done) at=56u
+meas tran done_level find v(done) at=46u
 if done_level < 0.5
   echo "trim: the search did not finish"
   quit 1
 end
 let trim_code = 0
 foreach bit 4 3 2 1 0
-  meas tran bit_level find v(bit$bit) at=56u
+  meas tran bit_level find v(bit$bit) at=46u
   let trim_code = trim_code * 2 + (bit_level gt 0.5)
 end
 if trim_code = 0

@@ -1,10 +1,10 @@
 #!/usr/bin/env tclsh
 # Trimmed bench runner
 
-# A bench that needs a trimmed code runs in two simulations: the trim search at the production condition,
-# then the bench itself with the code that the search wrote. Usage:
-#   tclsh benches/trimmed.tcl BODY [--here]
-# BODY names benches/BODY.cir. With --here the search keeps the run's own supply and temperature.
+# A bench that needs a trimmed code runs in two simulations: the trim search at the production
+# condition, then the bench itself with the code that the search wrote. Usage:
+#   tclsh benches/trimmed.tcl BODY [--no-trim]
+# BODY names benches/BODY.cir. With --no-trim the bench runs alone.
 
 set root [pwd]
 set dir $env(SIGNOFF_DIR)
@@ -18,11 +18,11 @@ proc fail {message} {
 }
 
 if {[llength $argv] < 1 || [llength $argv] > 2} {
-    fail "usage: trimmed.tcl BODY \[--here\]"
+    fail "usage: trimmed.tcl BODY \[--no-trim\]"
 }
 set body [lindex $argv 0]
-set here [expr {[lindex $argv 1] eq "--here"}]
-if {[llength $argv] == 2 && !$here} {
+set search [expr {[llength $argv] == 1}]
+if {!$search && [lindex $argv 1] ne "--no-trim"} {
     fail "unknown option [lindex $argv 1]"
 }
 if {![file exists [file join $root benches $body.cir]]} {
@@ -61,7 +61,10 @@ proc run_deck {name file lines} {
     puts $out ".end"
     close $out
     puts "trimmed: running $file"
+    set started [clock milliseconds]
     set status [catch {exec ngspice -b $deck 2>@1} log]
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    puts "trimmed: $file ran for [format %.1f $seconds] s"
     set handle [open [file join $dir $file.log] w]
     puts $handle $log
     close $handle
@@ -91,26 +94,23 @@ foreach vvp [glob -nocomplain [file join $root build rtl *.vvp]] {
 }
 
 # Run the trim search
-file delete -force trim_code.inc
-set search [list ".param trim_vdd = [expr {$here ? {{vdd}} : 3.3}]"]
-if {$here} {
-    lappend search ".control" "set trim_here" ".endc"
+set lines {}
+if {$search} {
+    file delete -force trim_code.inc
+    simulate trim [list ".include [file join $root benches trim.cir]"]
+    if {![file exists trim_code.inc]} {
+        fail "the trim search wrote no code"
+    }
+    set file [open trim_code.inc]
+    set text [string trim [read $file]]
+    close $file
+    if {![regexp {^\.param trimcode = ([0-9]+)$} $text -> code] || $code > 31} {
+        fail "unreadable trim code: $text"
+    }
+    puts "trimmed: code $code"
+    lappend lines ".include [file join $dir trim_code.inc]"
 }
-lappend search ".include [file join $root benches trim.cir]"
-simulate trim $search
-if {![file exists trim_code.inc]} {
-    fail "the trim search wrote no code"
-}
-set file [open trim_code.inc]
-set text [string trim [read $file]]
-close $file
-if {![regexp {^\.param trimcode = ([0-9]+)$} $text -> code] || $code > 31} {
-    fail "unreadable trim code: $text"
-}
-puts "trimmed: code $code"
 
-# Run the bench with that code
-set log [simulate $body [list \
-    ".include [file join $dir trim_code.inc]" \
-    ".include [file join $root benches $body.cir]"]]
-puts $log
+# Run the bench
+lappend lines ".include [file join $root benches $body.cir]"
+puts [simulate $body $lines]

@@ -2,54 +2,70 @@
 .include macro.inc
 .include drivers.inc
 
-* rail ramps
-* After power-up the core rail ramps from 1.40 V to 0.80 V at 20 mV/us once for each of codes 0, 16, 31
-* and the trimmed code, in test mode. Then, in normal mode with the trimmed code, it ramps from 1.25 V to
-* 0.95 V and back at the same rate for the hysteresis.
-vsa vdda_s 0 dc 0 pwl(0 0 10u {vdd})
-vsc vddc_s 0 dc 0 pwl(0 0 10u 1.40 52u 1.40 82u 0.80 83u 1.40 86u 1.40 116u 0.80 117u 1.40 120u 1.40 150u 0.80 151u 1.40 154u 1.40 184u 0.80 185u 1.40 187u 1.25 188u 1.25 203u 0.95 218u 1.25)
-* codes 0, 16, 31 and the trimmed code, one per ramp, with 100 ns edges while the rail is high
-vbit4 bit4 0 dc 0 pwl(0 0 84u 0 84.1u 1 118u 1 118.1u 1 152u 1 152.1u {floor(trimcode/16) - 2*floor(trimcode/32)})
-vbit3 bit3 0 dc 0 pwl(0 0 84u 0 84.1u 0 118u 0 118.1u 1 152u 1 152.1u {floor(trimcode/8) - 2*floor(trimcode/16)})
-vbit2 bit2 0 dc 0 pwl(0 0 84u 0 84.1u 0 118u 0 118.1u 1 152u 1 152.1u {floor(trimcode/4) - 2*floor(trimcode/8)})
-vbit1 bit1 0 dc 0 pwl(0 0 84u 0 84.1u 0 118u 0 118.1u 1 152u 1 152.1u {floor(trimcode/2) - 2*floor(trimcode/4)})
-vbit0 bit0 0 dc 0 pwl(0 0 84u 0 84.1u 0 118u 0 118.1u 1 152u 1 152.1u {floor(trimcode/1) - 2*floor(trimcode/2)})
+* rails
+* After power-up in normal mode the core rail passes, in windows around each expected trip, the
+* trimmed code's falling and rising trips at 5 mV/us, and the falling trips of codes 16, 0 and 31
+* at 20 mV/us. Each code is set while reset is asserted or the rail is well above its trip.
+vsa vdda_s 0 dc {vdd} pwl(0 0 5u {vdd})
+vsc vddc_s 0 dc {vcore} pwl(0 0 5u 1.13 30u 1.13 50u 1.03 78u 1.17 82.5u 1.26 83.5u 1.26
++ 99.5u 0.94 100.5u 0.94 106.5u 1.06 118.5u 0.82 119.5u 0.82 151u 1.45 168.5u 1.10)
+vtmsel tmsel 0 dc 0
+
+* trimmed code, then codes 16, 0 and 31, with 100 ns edges
+vbit4 bit4 0 dc 0 pwl(0 {floor(trimcode/16) - 2*floor(trimcode/32)} 83u {floor(trimcode/16) - 2*floor(trimcode/32)}
++ 83.1u 1 100u 1 100.1u 0 119u 0 119.1u 1)
+vbit3 bit3 0 dc 0 pwl(0 {floor(trimcode/8) - 2*floor(trimcode/16)} 83u {floor(trimcode/8) - 2*floor(trimcode/16)}
++ 83.1u 0 119u 0 119.1u 1)
+vbit2 bit2 0 dc 0 pwl(0 {floor(trimcode/4) - 2*floor(trimcode/8)} 83u {floor(trimcode/4) - 2*floor(trimcode/8)}
++ 83.1u 0 119u 0 119.1u 1)
+vbit1 bit1 0 dc 0 pwl(0 {floor(trimcode/2) - 2*floor(trimcode/4)} 83u {floor(trimcode/2) - 2*floor(trimcode/4)}
++ 83.1u 0 119u 0 119.1u 1)
+vbit0 bit0 0 dc 0 pwl(0 {trimcode - 2*floor(trimcode/2)} 83u {trimcode - 2*floor(trimcode/2)}
++ 83.1u 0 119u 0 119.1u 1)
 vcodetrim codetrim 0 dc {trimcode}
-vtmsel tmsel 0 dc 0 pwl(0 1 186u 1 186.1u 0)
 
 .control
 set num_threads=1
 save v(rst_n) v(half) v(vddc)
-tran 2n 218u 0 200n uic
+tran 5n 168.5u 0 500n uic
 
-* falling trips, one per ramp
-foreach slot 0 1 2 3
-  let t_start = 51u + $slot * 34u
-  let t_stop = 82u + $slot * 34u
-  meas tran t_trip when v(rst_n)=v(half) fall=1 from=$&t_start to=$&t_stop
-  meas tran trip_v find v(vddc) at=t_trip
-  set trip_$slot = "$&trip_v"
+* reset released before the first window
+meas tran settled_ratio find v(rst_n) at=29.9u
+meas tran settled_rail find v(vddc) at=29.9u
+let released_ratio = settled_ratio / settled_rail
+echo "released_ratio = $&released_ratio"
+if released_ratio < 0.7
+  echo "trip: reset is not released before the first window"
+  quit 1
 end
 
-* hysteresis in normal mode
-meas tran t_falling when v(rst_n)=v(half) fall=1 from=187u to=203u
-meas tran t_rising when v(rst_n)=v(half) rise=1 from=203u to=218u
-meas tran falling_normal_v find v(vddc) at=t_falling
+* trimmed code, normal mode
+* Each trip is the rail level where rst_n crosses half of it inside the window; a trip outside
+* its window fails its measure, and the runner then fails the run.
+meas tran t_falling when v(rst_n)=v(half) fall=1 from=30u to=50u
+meas tran falling_v find v(vddc) at=t_falling
+meas tran t_rising when v(rst_n)=v(half) rise=1 from=50u to=78u
 meas tran rising_v find v(vddc) at=t_rising
+
+* codes 16, 0 and 31
+meas tran t_mid when v(rst_n)=v(half) fall=1 from=83.5u to=99.5u
+meas tran falling_mid_v find v(vddc) at=t_mid
+meas tran t_low when v(rst_n)=v(half) fall=1 from=106.5u to=118.5u
+meas tran falling_low_v find v(vddc) at=t_low
+meas tran t_high when v(rst_n)=v(half) fall=1 from=151u to=168.5u
+meas tran falling_high_v find v(vddc) at=t_high
 
 * figures against the 1.08 V target
 let trim_code = @vcodetrim[dc]
-let falling_v = $trip_3
-let hysteresis_mv = (rising_v - falling_normal_v) * 1000
-let untrimmed_error_mv = ($trip_1 - 1.08) * 1000
-let range_low_mv = (1.08 - $trip_0) * 1000
-let range_high_mv = ($trip_2 - 1.08) * 1000
+let hysteresis_mv = (rising_v - falling_v) * 1000
+let untrimmed_error_mv = (falling_mid_v - 1.08) * 1000
+let range_low_mv = (1.08 - falling_low_v) * 1000
+let range_high_mv = (falling_high_v - 1.08) * 1000
 let range_margin_mv = range_low_mv
 if range_high_mv < range_low_mv
   let range_margin_mv = range_high_mv
 end
 echo "trim_code = $&trim_code"
-echo "falling_v = $&falling_v"
 echo "hysteresis_mv = $&hysteresis_mv"
 echo "untrimmed_error_mv = $&untrimmed_error_mv"
 echo "range_low_mv = $&range_low_mv"

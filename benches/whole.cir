@@ -22,7 +22,7 @@ set num_threads=1
 save v(rst_n) v(vddc) v(vdda) v(ratio)
 
 * whole sequence from all nodes at 0 V
-tran 1n 195u 0 50n uic
+tran 1n 195u 0 500n uic
 
 * check points: reset held, then released
 * Held reads rst_n below 0.3 of the core rail, released above 0.7 of it.

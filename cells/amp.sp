@@ -17,23 +17,29 @@ xpt1 tail pb vdda vdda sg13_hv_pmos w=4u l=4u ng=1
 xpt2 tail pb vdda vdda sg13_hv_pmos w=4u l=4u ng=1
 
 * Input pair in weak inversion
-* inn drives the side with the mirror diode, so inp is the noninverting input.
-xpi1 x inn tail vdda sg13_hv_pmos w=8u l=2u ng=1
-xpi2 y inp tail vdda sg13_hv_pmos w=8u l=2u ng=1
+* inn drives the side with the mirror diode, so inp is the noninverting input. The bodies sit
+* on the tail, because with them on vdda the gate-body capacitance pulled vref along with a
+* supply step.
+xpi1 x inn tail tail sg13_hv_pmos w=8u l=2u ng=1
+xpi2 y inp tail tail sg13_hv_pmos w=8u l=2u ng=1
 xnl1 x x vss vss sg13_hv_nmos w=4u l=4u ng=1
 xnl2 y x vss vss sg13_hv_nmos w=4u l=4u ng=1
 
 * Drive the output
-* Five load units (about 3 uA) cover the divider's 1 uA with margin, because the second-stage
-* current sets the second pole and the phase margin fell to 61 deg at slow_cold, -40 C with
-* only 0.7 uA left. The common-source pair carries about twice a load transistor's current.
+* Eight load units carry about 2.2 uA at slow_cold, -40 C, where the divider's 1 uA leaves
+* about 1.2 uA in the second stage. That current sets the second pole, and the phase margin
+* is least there.
 xpo1 out pb vdda vdda sg13_hv_pmos w=4u l=4u ng=1
 xpo2 out pb vdda vdda sg13_hv_pmos w=4u l=4u ng=1
 xpo3 out pb vdda vdda sg13_hv_pmos w=4u l=4u ng=1
 xpo4 out pb vdda vdda sg13_hv_pmos w=4u l=4u ng=1
 xpo5 out pb vdda vdda sg13_hv_pmos w=4u l=4u ng=1
+xpo6 out pb vdda vdda sg13_hv_pmos w=4u l=4u ng=1
+xpo7 out pb vdda vdda sg13_hv_pmos w=4u l=4u ng=1
+xpo8 out pb vdda vdda sg13_hv_pmos w=4u l=4u ng=1
 xno1 out y vss vss sg13_hv_nmos w=4u l=4u ng=1
 xno2 out y vss vss sg13_hv_nmos w=4u l=4u ng=1
+xno3 out y vss vss sg13_hv_nmos w=4u l=4u ng=1
 
 * Compensate, 1 pF with a nulling resistor of about 50 kOhm
 xrz y z vss rppd w=0.5u l=96u
@@ -44,10 +50,10 @@ xcc z out cap_cmim w=26u l=26u
 .subckt amp_divider out fb vss
 
 * Eq. (11) of the paper gives R1/R2 = 0.15 for its own process. On this kit the output
-* transistor (W/L 2u/5u) has its zero-TC gate voltage near 1.12 V against vref near 0.80 V,
-* so R1/R2 = 9/22 was set by sweeping the comparator bias current over temperature at the
-* typical, slow and fast corners. Thirty-one equal rppd units let the pair be drawn in common
-* centroid with dummies.
+* transistor (W/L 2u/5u) has its zero-TC gate voltage near 1.1 V against vref near 0.76 V,
+* so R1/R2 = 9/20 was set by sweeping the comparator bias current over temperature at the
+* typical, slow and fast corners. Equal rppd units let the pair be drawn in common centroid
+* with dummies.
 
 * R1, out to fb
 xr1a out r1 vss rppd w=0.5u l=72u
@@ -80,9 +86,7 @@ xr2p s15 s16 vss rppd w=0.5u l=72u
 xr2q s16 s17 vss rppd w=0.5u l=72u
 xr2r s17 s18 vss rppd w=0.5u l=72u
 xr2s s18 s19 vss rppd w=0.5u l=72u
-xr2t s19 s20 vss rppd w=0.5u l=72u
-xr2u s20 s21 vss rppd w=0.5u l=72u
-xr2v s21 vss vss rppd w=0.5u l=72u
+xr2t s19 vss vss rppd w=0.5u l=72u
 
 * Feedback node wire, about 100 um of Metal1 across the resistor array
 xcw fb vss cparasitic c=10f

@@ -2,8 +2,9 @@
 
 .subckt bias vdda vss iref itail i2 iok
 
-* Unit PMOS W/L 6u/8u carries iref/5, about 1 uA. The long channel keeps the ratio within
-* a percent from vdda - 1.5 V at itail down to 0.4 V of headroom at i2, so no cascode is used.
+* Unit PMOS W/L 6u/8u carries iref/5, about 1 uA. The comparator holds itail 1.05 V (slow_cold)
+* to 1.90 V (fast_hot) below vdda, and the long channel keeps the ratio close enough there that no
+* cascode is used.
 
 * Diode, five units
 xpd1 iref iref vdda vdda sg13_hv_pmos w=6u l=8u ng=1

@@ -4,7 +4,7 @@
 
 * input pair
 * Bodies sit on the tail node, not on vdda. Body effect would raise the tail voltage and
-* take headroom from the cascoded tail source at 3.0 V.
+* take headroom from the tail mirror device in bias at 3.0 V.
 xm1 stage1 inp itail itail sg13_hv_pmos w=2u l=1u ng=1
 xm2 mirror inn itail itail sg13_hv_pmos w=2u l=1u ng=1
 

@@ -64,39 +64,98 @@ xmn21 currentbad currentb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 * PMOS bias from an eighth of iok
 xmp2 pbias pbias vdda vdda sg13_hv_pmos w=2u l=4u ng=1
 
-* always-on rail divider, 7 of 24 units to ground
-* The detector trips where the divider meets vref, at 0.8 V / (7/24) = 2.74 V. The ratio
-* must follow the reference's own vref to keep that threshold inside 2.5 to 3.0 V.
-xrd1 vdda rd1 vss rhigh w=0.5u l=140u
-xrd2 rd1 rd2 vss rhigh w=0.5u l=140u
-xrd3 rd2 rd3 vss rhigh w=0.5u l=140u
-xrd4 rd3 rd4 vss rhigh w=0.5u l=140u
-xrd5 rd4 rd5 vss rhigh w=0.5u l=140u
-xrd6 rd5 rd6 vss rhigh w=0.5u l=140u
-xrd7 rd6 rd7 vss rhigh w=0.5u l=140u
-xrd8 rd7 rd8 vss rhigh w=0.5u l=140u
-xrd9 rd8 rd9 vss rhigh w=0.5u l=140u
-xrd10 rd9 rd10 vss rhigh w=0.5u l=140u
-xrd11 rd10 rd11 vss rhigh w=0.5u l=140u
-xrd12 rd11 rd12 vss rhigh w=0.5u l=140u
-xrd13 rd12 rd13 vss rhigh w=0.5u l=140u
-xrd14 rd13 rd14 vss rhigh w=0.5u l=140u
-xrd15 rd14 rd15 vss rhigh w=0.5u l=140u
-xrd16 rd15 rd16 vss rhigh w=0.5u l=140u
-xrd17 rd16 tap vss rhigh w=0.5u l=140u
-xrg1 tap rg1 vss rhigh w=0.5u l=140u
-xrg2 rg1 rg2 vss rhigh w=0.5u l=140u
-xrg3 rg2 rg3 vss rhigh w=0.5u l=140u
-xrg4 rg3 rg4 vss rhigh w=0.5u l=140u
-xrg5 rg4 rg5 vss rhigh w=0.5u l=140u
-xrg6 rg5 rg6 vss rhigh w=0.5u l=140u
-xrg7 rg6 vss vss rhigh w=0.5u l=140u
+* always-on rail divider, 12 of 43 units to ground
+* The detector trips where the divider meets vref, at vref x 43/12, so the level follows the
+* untrimmed vref (0.708 V at fast_hot, 0.802 V at slow_cold) and must stay inside 2.5 to 2.95 V.
+xrd1 vdda rd1 vss rhigh w=0.5u l=40u
+xrd2 rd1 rd2 vss rhigh w=0.5u l=40u
+xrd3 rd2 rd3 vss rhigh w=0.5u l=40u
+xrd4 rd3 rd4 vss rhigh w=0.5u l=40u
+xrd5 rd4 rd5 vss rhigh w=0.5u l=40u
+xrd6 rd5 rd6 vss rhigh w=0.5u l=40u
+xrd7 rd6 rd7 vss rhigh w=0.5u l=40u
+xrd8 rd7 rd8 vss rhigh w=0.5u l=40u
+xrd9 rd8 rd9 vss rhigh w=0.5u l=40u
+xrd10 rd9 rd10 vss rhigh w=0.5u l=40u
+xrd11 rd10 rd11 vss rhigh w=0.5u l=40u
+xrd12 rd11 rd12 vss rhigh w=0.5u l=40u
+xrd13 rd12 rd13 vss rhigh w=0.5u l=40u
+xrd14 rd13 rd14 vss rhigh w=0.5u l=40u
+xrd15 rd14 rd15 vss rhigh w=0.5u l=40u
+xrd16 rd15 rd16 vss rhigh w=0.5u l=40u
+xrd17 rd16 rd17 vss rhigh w=0.5u l=40u
+xrd18 rd17 rd18 vss rhigh w=0.5u l=40u
+xrd19 rd18 rd19 vss rhigh w=0.5u l=40u
+xrd20 rd19 rd20 vss rhigh w=0.5u l=40u
+xrd21 rd20 rd21 vss rhigh w=0.5u l=40u
+xrd22 rd21 rd22 vss rhigh w=0.5u l=40u
+xrd23 rd22 rd23 vss rhigh w=0.5u l=40u
+xrd24 rd23 rd24 vss rhigh w=0.5u l=40u
+xrd25 rd24 rd25 vss rhigh w=0.5u l=40u
+xrd26 rd25 rd26 vss rhigh w=0.5u l=40u
+xrd27 rd26 rd27 vss rhigh w=0.5u l=40u
+xrd28 rd27 rd28 vss rhigh w=0.5u l=40u
+xrd29 rd28 rd29 vss rhigh w=0.5u l=40u
+xrd30 rd29 rd30 vss rhigh w=0.5u l=40u
+xrd31 rd30 tap vss rhigh w=0.5u l=40u
+xrg1 tap rg1 vss rhigh w=0.5u l=40u
+xrg2 rg1 rg2 vss rhigh w=0.5u l=40u
+xrg3 rg2 rg3 vss rhigh w=0.5u l=40u
+xrg4 rg3 rg4 vss rhigh w=0.5u l=40u
+xrg5 rg4 rg5 vss rhigh w=0.5u l=40u
+xrg6 rg5 rg6 vss rhigh w=0.5u l=40u
+xrg7 rg6 rg7 vss rhigh w=0.5u l=40u
+xrg8 rg7 rg8 vss rhigh w=0.5u l=40u
+xrg9 rg8 rg9 vss rhigh w=0.5u l=40u
+xrg10 rg9 rg10 vss rhigh w=0.5u l=40u
+xrg11 rg10 rg11 vss rhigh w=0.5u l=40u
+xrg12 rg11 vss vss rhigh w=0.5u l=40u
+
+* speed-up capacitors, tilted toward vdda
+* Matched capacitors would be about 6.6 units over 17, but the rhigh units and the pair gate load
+* the tap, and the detector needs about 90 ns on a 10 us fall. Ten units on top make the tap lead
+* a falling rail by about as much, so reset asserts near the DC level. A slow ramp sees no lead.
+xct1 vdda tap cap_cmim w=5u l=5u
+xct2 vdda tap cap_cmim w=5u l=5u
+xct3 vdda tap cap_cmim w=5u l=5u
+xct4 vdda tap cap_cmim w=5u l=5u
+xct5 vdda tap cap_cmim w=5u l=5u
+xct6 vdda tap cap_cmim w=5u l=5u
+xct7 vdda tap cap_cmim w=5u l=5u
+xct8 vdda tap cap_cmim w=5u l=5u
+xct9 vdda tap cap_cmim w=5u l=5u
+xct10 vdda tap cap_cmim w=5u l=5u
+xcb1 tap vss cap_cmim w=5u l=5u
+xcb2 tap vss cap_cmim w=5u l=5u
+xcb3 tap vss cap_cmim w=5u l=5u
+xcb4 tap vss cap_cmim w=5u l=5u
+xcb5 tap vss cap_cmim w=5u l=5u
+xcb6 tap vss cap_cmim w=5u l=5u
+xcb7 tap vss cap_cmim w=5u l=5u
+xcb8 tap vss cap_cmim w=5u l=5u
+xcb9 tap vss cap_cmim w=5u l=5u
+xcb10 tap vss cap_cmim w=5u l=5u
+xcb11 tap vss cap_cmim w=5u l=5u
+xcb12 tap vss cap_cmim w=5u l=5u
+xcb13 tap vss cap_cmim w=5u l=5u
+xcb14 tap vss cap_cmim w=5u l=5u
+xcb15 tap vss cap_cmim w=5u l=5u
+xcb16 tap vss cap_cmim w=5u l=5u
+xcb17 tap vss cap_cmim w=5u l=5u
 
 * always-on rail detector
-* The pair bulk is tied to its sources to keep about 0.3 V more headroom near 2.5 V.
-xmp3 tail pbias vdda vdda sg13_hv_pmos w=1u l=4u ng=1
-xmp4 left tap tail tail sg13_hv_pmos w=2u l=2u ng=1
-xmp5 railok vref tail tail sg13_hv_pmos w=2u l=2u ng=1
+* The pair bulk is tied to its sources to keep about 0.3 V more headroom near 2.5 V. Eight copies
+* of the eighth of iok speed the detector up for falls of vdda.
+xmp3a tail pbias vdda vdda sg13_hv_pmos w=2u l=4u ng=1
+xmp3b tail pbias vdda vdda sg13_hv_pmos w=2u l=4u ng=1
+xmp3c tail pbias vdda vdda sg13_hv_pmos w=2u l=4u ng=1
+xmp3d tail pbias vdda vdda sg13_hv_pmos w=2u l=4u ng=1
+xmp3e tail pbias vdda vdda sg13_hv_pmos w=2u l=4u ng=1
+xmp3f tail pbias vdda vdda sg13_hv_pmos w=2u l=4u ng=1
+xmp3g tail pbias vdda vdda sg13_hv_pmos w=2u l=4u ng=1
+xmp3h tail pbias vdda vdda sg13_hv_pmos w=2u l=4u ng=1
+xmp4 left tap tail tail sg13_hv_pmos w=8u l=1u ng=1
+xmp5 railok vref tail tail sg13_hv_pmos w=8u l=1u ng=1
 xmn4 left left vss vss sg13_hv_nmos w=1u l=4u ng=1
 xmn5 railok left vss vss sg13_hv_nmos w=1u l=4u ng=1
 
@@ -108,7 +167,10 @@ xmn6 railok currentbad vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 * The NMOS matches the mirror's W/L and the load carries about the mirror current, to keep
 * the systematic offset small.
 xmn18 railbad railok vss vss sg13_hv_nmos w=0.5u l=2u ng=1
-xmp18 railbad pbias vdda vdda sg13_hv_pmos w=1u l=8u ng=1
+xmp18a railbad pbias vdda vdda sg13_hv_pmos w=2u l=4u ng=1
+xmp18b railbad pbias vdda vdda sg13_hv_pmos w=2u l=4u ng=1
+xmp18c railbad pbias vdda vdda sg13_hv_pmos w=2u l=4u ng=1
+xmp18d railbad pbias vdda vdda sg13_hv_pmos w=2u l=4u ng=1
 
 * hold railbad high with no bias
 xmp19 railbad currentb vdda vdda sg13_hv_pmos w=0.5u l=0.45u ng=1
@@ -126,13 +188,64 @@ xmp9 enableb railgood vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1
 xmn8 enableb currentb nand vss sg13_hv_nmos w=1u l=0.45u ng=1
 xmn9 nand railgood vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 
-* settling delay, about 6 us
-* About 60 nA (iok/32) charges the MIM capacitor once enable is high, and enableb
-* discharges it within nanoseconds when the bias or the rail fails.
+* held copy of vref, sampled while enable is low or vref leaves the window
+xcs vslow vss cap_cmim w=18u l=18u
+xmsw1 vref enableb vslow vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xmsw2 vref resample vslow vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+
+* settle window, vref against its copy
+* Each branch of the pair is compared with 4/9 of the tail, which opens a window of about 12 mV
+* either side of the sample at typical. Mismatch moves each edge by about 3.5 mV (one sigma), and
+* an edge that crosses zero would hold reset for good, so the window is not made narrower.
+xmw1 wtail pbias vdda vdda sg13_hv_pmos w=0.5u l=4u ng=1
+xmw2 wtail pbias vdda vdda sg13_hv_pmos w=0.5u l=4u ng=1
+xmw3 wtail pbias vdda vdda sg13_hv_pmos w=0.5u l=4u ng=1
+xmw4 wtail pbias vdda vdda sg13_hv_pmos w=0.5u l=4u ng=1
+xmw5 wtail pbias vdda vdda sg13_hv_pmos w=0.5u l=4u ng=1
+xmw6 wtail pbias vdda vdda sg13_hv_pmos w=0.5u l=4u ng=1
+xmw7 wtail pbias vdda vdda sg13_hv_pmos w=0.5u l=4u ng=1
+xmw8 wtail pbias vdda vdda sg13_hv_pmos w=0.5u l=4u ng=1
+xmw9 wtail pbias vdda vdda sg13_hv_pmos w=0.5u l=4u ng=1
+xmwa wa vref wtail wtail sg13_hv_pmos w=16u l=1u ng=1
+xmwb wb vslow wtail wtail sg13_hv_pmos w=16u l=1u ng=1
+xmna wa wa vss vss sg13_hv_nmos w=1u l=4u ng=1
+xmnb wb wb vss vss sg13_hv_nmos w=1u l=4u ng=1
+
+* flag vref above or below the window
+xmb1 below pbias vdda vdda sg13_hv_pmos w=0.5u l=4u ng=1
+xmb2 below pbias vdda vdda sg13_hv_pmos w=0.5u l=4u ng=1
+xmb3 below pbias vdda vdda sg13_hv_pmos w=0.5u l=4u ng=1
+xmb4 below pbias vdda vdda sg13_hv_pmos w=0.5u l=4u ng=1
+xmbn below wb vss vss sg13_hv_nmos w=1u l=4u ng=1
+xma1 above pbias vdda vdda sg13_hv_pmos w=0.5u l=4u ng=1
+xma2 above pbias vdda vdda sg13_hv_pmos w=0.5u l=4u ng=1
+xma3 above pbias vdda vdda sg13_hv_pmos w=0.5u l=4u ng=1
+xma4 above pbias vdda vdda sg13_hv_pmos w=0.5u l=4u ng=1
+xman above wa vss vss sg13_hv_nmos w=1u l=4u ng=1
+
+* inside is a NOR of the flags
+xmo1 inside1 above vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1
+xmo2 inside below inside1 vdda sg13_hv_pmos w=0.5u l=2u ng=1
+xmo3 inside above vss vss sg13_hv_nmos w=0.5u l=2u ng=1
+xmo4 inside below vss vss sg13_hv_nmos w=0.5u l=2u ng=1
+
+* resample while outside the window and ok is low
+xmq1 resample1 inside vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1
+xmq2 resample ok resample1 vdda sg13_hv_pmos w=1u l=0.45u ng=1
+xmq3 resample inside vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xmq4 resample ok vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+
+* settle timer, about 12 us
+* About 60 nA (iok/32) charges the MIM capacitor while enable is high and vref stays inside
+* the window, so ok rises only after vref has moved less than the window for the whole time.
+* The timer runs about two time constants of the reference's slow tail (about 5 us), which leaves
+* vref within about a sixth of the window of its final value.
+* ok then holds until enable falls, so a later step of vdda that moves vref cannot assert reset.
 xmp11 charge pbias vdda vdda sg13_hv_pmos w=1u l=8u ng=1
 xmp12 delay enableb charge vdda sg13_hv_pmos w=1u l=0.45u ng=1
 xmn12 delay enableb vss vss sg13_hv_nmos w=1u l=0.45u ng=1
-xcd delay vss cap_cmim w=12u l=12u
+xmr1 delay resample vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xcd delay vss cap_cmim w=19u l=19u
 
 * ok after the delay
 * Long channels limit the crowbar current while the capacitor ramps through the threshold.

@@ -65,3 +65,37 @@ not met yet stands in ``signoff/pending``.
        release between 2.5 V and 3.0 V. A release below 2.5 V counts as an error.
      - ``powerup_release_level`` at both ramps; ``ready_release_level``; the first-release check in
        ``whole``.
+   * - On a 10 us always-on ramp the rail passes 2.2 V at 6.7 us and reaches 3.0 V at 9.1 us, so release is
+       due by 29.1 us. Start-up within 20 us plus a fixed 5 us wait, and a fuse read after ``ok``, give
+       31.7 to 36.7 us.
+     - High
+     - Start-up within 10 us on every mismatch sample. A settle check on vref replaces the fixed wait, and
+       the fuse read will run during it.
+     - ``powerup_valid`` on both ramps; the start-up runs of ``make mismatch``. The fuse read is not built
+       yet (``dibor-fuse-read`` in ``signoff/pending``).
+   * - A 2 us always-on dip with the core rail at 1.2 V scrambles latched fuse codes. The level-shifter
+       preset does not act, a code of 26 or more trips above 1.2 V, and a read that waits for the core
+       rail never runs, so reset stays asserted for good.
+     - High
+     - The fuse read starts on bias-good and the always-on level only. Latched codes clear to 31 at every
+       always-on power-up or dip, and reset stays asserted about 100 ns after the read.
+     - Not built yet (``dibor-fuse-read`` in ``signoff/pending``).
+   * - An always-on trip of 2.90 V with up to 80 mV of hysteresis rises above the 3.0 V supply of
+       slow_cold, so reset never releases there.
+     - High
+     - The always-on falling trip is placed at 2.80 V and searched at 2.8125 V. The trimmed always-on
+       monitor replaces the untrimmed release level of the ready block.
+     - Not built yet (``dibor-second-instance`` in ``signoff/pending``).
+   * - With the release level at vref x 24/7, the 2.5 to 2.95 V window confines vref to 0.729 to 0.860 V,
+       while process and 3 sigma of a 15 mV mismatch sigma span 92 mV on each side.
+     - High
+     - vref sigma at most 12 mV. The untrimmed level is bounded on both sides at every corner and CI
+       sample, and its 3 sigma spread is recorded until the second instance replaces it.
+     - ``trim_range_mismatch``; ``ready_release_level``; ``powerup_release_level`` and its mismatch row;
+       ``make mismatch`` (recorded in the mismatch results).
+   * - 150 core-minutes of simulation on two cores take 75 minutes, against the 30-minute aim, and a
+       second trip bench at the first circuit's cost would need 414.
+     - Medium
+     - A hard budget of 150 core-minutes with an aim of 60. Windowed transients replace slow ramps, and
+       long sweeps are make targets.
+     - The README's recorded wall time and summed simulation time of the clean-clone run.
