@@ -47,8 +47,10 @@ let shape = @vevent[dc]
 set stop = "$&stop"
 
 * compare the event number with margins because it arrives as 3 + 4e-16
+* The 1 ms falls cap the step at 100 ns. At 200 ns the fast_hot run at -40 C stopped with
+* "timestep too small" as the rail detector tripped.
 if abs(shape - 2) < 0.5 or abs(shape - 5) < 0.5
-  tran 1n $stop 0 200n uic
+  tran 1n $stop 0 100n uic
 else
   tran 1n $stop 0 50n uic
 end

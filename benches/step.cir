@@ -4,19 +4,19 @@
 .include code.inc
 vtmsel tmsel 0 dc 0
 
-* power-up, then a step from 1.20 to 1.00 V with a 10 ns edge at 40 us
+* power-up, then a step from 1.20 to 1.00 V with a 10 ns edge at 55 us
 vsa vdda_s 0 dc 0 pwl(0 0 10u {vdd})
-vsc vddc_s 0 dc 0 pwl(0 0 10u {vcore} 40u {vcore} 40.01u 1.0)
+vsc vddc_s 0 dc 0 pwl(0 0 10u {vcore} 55u {vcore} 55.01u 1.0)
 
 .control
 set num_threads=1
 save v(rst_n) v(half) v(vddc)
-tran 1n 40.5u 0 500n uic
+tran 1n 55.5u 0 500n uic
 
 * reset released before the step
 * A macro still held in reset at the step would show no response, so the run fails then.
-meas tran held_level find v(rst_n) at=39.9u
-meas tran rail_level find v(vddc) at=39.9u
+meas tran held_level find v(rst_n) at=54.9u
+meas tran rail_level find v(vddc) at=54.9u
 let released_ratio = held_level / rail_level
 echo "released_ratio = $&released_ratio"
 if released_ratio < 0.7
@@ -25,7 +25,7 @@ if released_ratio < 0.7
 end
 
 * response from the start of the edge
-meas tran asserted when v(rst_n)=v(half) fall=1 from=40u
-let delay_ns = (asserted - 40u) * 1e9
+meas tran asserted when v(rst_n)=v(half) fall=1 from=55u
+let delay_ns = (asserted - 55u) * 1e9
 echo "delay_ns = $&delay_ns"
 .endc

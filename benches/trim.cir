@@ -8,13 +8,13 @@ vsc vddc_s 0 dc 0 pwl(0 0 5u 1.085)
 vtmsel tmsel 0 dc 1
 
 * successive approximation of the code
-* The search holds trial code 16 until 40 us, when the reference has settled, then decides one
-* bit at each rising clock edge from 41 to 45 us: a trial bit stays set only if reset is
-* released, which means that the code's falling trip lies below the forced rail. Code edges
+* The search holds trial code 16 until 60 us, when the reference has settled at every corner,
+* then decides one bit at each rising clock edge from 61 to 65 us: a trial bit stays set only if
+* reset is released, which means that the code's falling trip lies below the forced rail. Code edges
 * take 100 ns, as slow as a fuse or register write through the 2k pin resistance; 10 ns edges
 * stopped some mismatch samples with "timestep too small" at the reference's mirror gate.
-vclk clk 0 dc 0 pulse(0 1 41u 5n 5n 0.5u 1u)
-vrun run 0 dc 0 pwl(0 0 40u 0 40.01u 1)
+vclk clk 0 dc 0 pulse(0 1 61u 5n 5n 0.5u 1u)
+vrun run 0 dc 0 pwl(0 0 60u 0 60.01u 1)
 brel released 0 v = v(rst_n) > v(half) ? 1 : 0
 asearch_in [clk run released] [d_clk d_run d_rel] search_in
 .model search_in adc_bridge(in_low=0.4 in_high=0.6 rise_delay=1n fall_delay=1n)
@@ -27,12 +27,12 @@ asearch_out [d_b4 d_b3 d_b2 d_b1 d_b0 d_done] [bit4 bit3 bit2 bit1 bit0 done] se
 set num_threads=1
 option temp=27
 save v(rst_n) v(half) v(xdut.vref) v(bit4) v(bit3) v(bit2) v(bit1) v(bit0) v(done)
-tran 5n 46u 0 500n uic
+tran 5n 66u 0 500n uic
 
 * check that the reference held still during the search
 * A reference that still moves by 1 mV, 1.35 mV on the rail, could misplace the code by a step.
-meas tran vref_start find v(xdut.vref) at=40u
-meas tran vref_end find v(xdut.vref) at=46u
+meas tran vref_start find v(xdut.vref) at=60u
+meas tran vref_end find v(xdut.vref) at=66u
 let drift_mv = abs(vref_end - vref_start) * 1000
 echo "trim: vref moved $&drift_mv mV during the search"
 if drift_mv > 1
@@ -41,14 +41,14 @@ if drift_mv > 1
 end
 
 * read the code once the search is done
-meas tran done_level find v(done) at=46u
+meas tran done_level find v(done) at=66u
 if done_level < 0.5
   echo "trim: the search did not finish"
   quit 1
 end
 let trim_code = 0
 foreach bit 4 3 2 1 0
-  meas tran bit_level find v(bit$bit) at=46u
+  meas tran bit_level find v(bit$bit) at=66u
   let trim_code = trim_code * 2 + (bit_level gt 0.5)
 end
 if trim_code = 0

@@ -188,64 +188,13 @@ xmp9 enableb railgood vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1
 xmn8 enableb currentb nand vss sg13_hv_nmos w=1u l=0.45u ng=1
 xmn9 nand railgood vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 
-* held copy of vref, sampled while enable is low or vref leaves the window
-xcs vslow vss cap_cmim w=18u l=18u
-xmsw1 vref enableb vslow vss sg13_hv_nmos w=0.5u l=0.45u ng=1
-xmsw2 vref resample vslow vss sg13_hv_nmos w=0.5u l=0.45u ng=1
-
-* settle window, vref against its copy
-* Each branch of the pair is compared with 4/9 of the tail, which opens a window of about 12 mV
-* either side of the sample at typical. Mismatch moves each edge by about 3.5 mV (one sigma), and
-* an edge that crosses zero would hold reset for good, so the window is not made narrower.
-xmw1 wtail pbias vdda vdda sg13_hv_pmos w=0.5u l=4u ng=1
-xmw2 wtail pbias vdda vdda sg13_hv_pmos w=0.5u l=4u ng=1
-xmw3 wtail pbias vdda vdda sg13_hv_pmos w=0.5u l=4u ng=1
-xmw4 wtail pbias vdda vdda sg13_hv_pmos w=0.5u l=4u ng=1
-xmw5 wtail pbias vdda vdda sg13_hv_pmos w=0.5u l=4u ng=1
-xmw6 wtail pbias vdda vdda sg13_hv_pmos w=0.5u l=4u ng=1
-xmw7 wtail pbias vdda vdda sg13_hv_pmos w=0.5u l=4u ng=1
-xmw8 wtail pbias vdda vdda sg13_hv_pmos w=0.5u l=4u ng=1
-xmw9 wtail pbias vdda vdda sg13_hv_pmos w=0.5u l=4u ng=1
-xmwa wa vref wtail wtail sg13_hv_pmos w=16u l=1u ng=1
-xmwb wb vslow wtail wtail sg13_hv_pmos w=16u l=1u ng=1
-xmna wa wa vss vss sg13_hv_nmos w=1u l=4u ng=1
-xmnb wb wb vss vss sg13_hv_nmos w=1u l=4u ng=1
-
-* flag vref above or below the window
-xmb1 below pbias vdda vdda sg13_hv_pmos w=0.5u l=4u ng=1
-xmb2 below pbias vdda vdda sg13_hv_pmos w=0.5u l=4u ng=1
-xmb3 below pbias vdda vdda sg13_hv_pmos w=0.5u l=4u ng=1
-xmb4 below pbias vdda vdda sg13_hv_pmos w=0.5u l=4u ng=1
-xmbn below wb vss vss sg13_hv_nmos w=1u l=4u ng=1
-xma1 above pbias vdda vdda sg13_hv_pmos w=0.5u l=4u ng=1
-xma2 above pbias vdda vdda sg13_hv_pmos w=0.5u l=4u ng=1
-xma3 above pbias vdda vdda sg13_hv_pmos w=0.5u l=4u ng=1
-xma4 above pbias vdda vdda sg13_hv_pmos w=0.5u l=4u ng=1
-xman above wa vss vss sg13_hv_nmos w=1u l=4u ng=1
-
-* inside is a NOR of the flags
-xmo1 inside1 above vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1
-xmo2 inside below inside1 vdda sg13_hv_pmos w=0.5u l=2u ng=1
-xmo3 inside above vss vss sg13_hv_nmos w=0.5u l=2u ng=1
-xmo4 inside below vss vss sg13_hv_nmos w=0.5u l=2u ng=1
-
-* resample while outside the window and ok is low
-xmq1 resample1 inside vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1
-xmq2 resample ok resample1 vdda sg13_hv_pmos w=1u l=0.45u ng=1
-xmq3 resample inside vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
-xmq4 resample ok vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
-
-* settle timer, about 12 us
-* About 60 nA (iok/32) charges the MIM capacitor while enable is high and vref stays inside
-* the window, so ok rises only after vref has moved less than the window for the whole time.
-* The timer runs about two time constants of the reference's slow tail (about 5 us), which leaves
-* vref within about a sixth of the window of its final value.
-* ok then holds until enable falls, so a later step of vdda that moves vref cannot assert reset.
+* settling delay, about 5 us
+* About 60 nA (iok/32) charges the MIM capacitor once enable is high, and enableb
+* discharges it within nanoseconds when the bias or the rail fails.
 xmp11 charge pbias vdda vdda sg13_hv_pmos w=1u l=8u ng=1
 xmp12 delay enableb charge vdda sg13_hv_pmos w=1u l=0.45u ng=1
 xmn12 delay enableb vss vss sg13_hv_nmos w=1u l=0.45u ng=1
-xmr1 delay resample vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
-xcd delay vss cap_cmim w=19u l=19u
+xcd delay vss cap_cmim w=12u l=12u
 
 * ok after the delay
 * Long channels limit the crowbar current while the capacitor ramps through the threshold.

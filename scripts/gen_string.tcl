@@ -7,7 +7,7 @@
 
 source [file join [file dirname [info script]] ports.tcl]
 
-set vref 0.80
+set vref 0.76
 set rtot 130e3
 if {[llength $argv] > 0} { set vref [lindex $argv 0] }
 if {[llength $argv] > 1} { set rtot [lindex $argv 1] }
