@@ -56,7 +56,8 @@ not met yet stands in ``signoff/pending``.
      - Medium
      - Trim at 1.085 V, 2 mV allocations referred to the rail, 1 ms ramps with a 100 ns step cap. Operating
        points of the whole circuit do not converge, so the trim is a successive-approximation search in a
-       transient in test mode, and the falling trip is read on a 20 mV/us ramp. CI's wall time is recorded.
+       transient in test mode, and the trips are read on 5 mV/us ramps in windows about each expected
+       trip. CI's wall time is recorded.
      - ``trip_trimmed`` and ``trip_trimmed_mismatch``; the wall time in the README.
    * - During a 1 ms always-on ramp with the core rail already at 1.2 V, the bias settles near 2.2 V and
        ``ok`` follows 5 us later, so reset releases at about 2.25 V. Nothing senses the always-on rail.
@@ -99,3 +100,84 @@ not met yet stands in ``signoff/pending``.
      - A hard budget of 150 core-minutes with an aim of 60. Windowed transients replace slow ramps, and
        long sweeps are make targets.
      - The README's recorded wall time and summed simulation time of the clean-clone run.
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit met every built row on CI's 20 samples. Its netlists and waveforms were then
+read against the specification, and the faults below were found by runs that those rows do not make.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A 30-sample start-up run at typ, -40 C gave vref from 0.746 to 1.054 V and a tail current from
+       7.3 to 35 uA, and two of 60 samples moved the trimmed trip by +79 and +236 mV from 27 C to
+       -40 C. Each follower carried a difference of mirrored unit currents.
+     - High
+     - Each follower has its own unit copy and an NMOS shunt that closes a flipped-follower loop. Mirror
+       copies are 4u/8u, xn7 and R1/R2 were retuned.
+     - ``make mismatch`` (200 samples: vref sigma 7.7 mV, worst trimmed-trip drift -10.3 mV); ``bias_tc``;
+       ``startup``.
+   * - vdda falls to 0 V in 10 us, or dips to 0 V for 2 us, while the core LDO holds vddc at 1.2 V. The
+       output PMOS, its gate in the vdda domain, turns on and releases reset.
+     - High
+     - A core-domain pull-down on rst_n and a series PMOS in the pull-up, driven from half of vdda
+       through a vddc-domain inverter, hold reset whenever vdda is below about 1.1 V. The always-on
+       detector asserts reset above 2.5 V on the way down.
+     - ``powerdown_held`` (10 us fall and dip) and ``powerdown_held_slow`` (1 ms fall), every corner,
+       -40 and 85 C; the planted fault ``series_gate_grounded``.
+   * - After a 2 us dip of vdda to 0 V, vref overshot to 1.11 V and reset released 5 us after the
+       return with vref near 0.88 V.
+     - Medium
+     - The reference's local rail cut the overshoot after a dip to about 25 mV at typ, back within 2 mV
+       8 to 9 us after the return. A window check of vref against a held sample was built and removed
+       (see the design failures), so the fixed 5 us wait is still in place.
+     - ``powerdown_vref`` (vref error at the first release after the dip); the settle check stays in
+       ``signoff/pending``.
+   * - The ready bench drove vref from an ideal 0.8 V, so its release level read 2.76 V at every corner
+       while the real one spread from 2.565 to 2.877 V.
+     - High (sign-off untrue)
+     - The bench runs the real reference and bias. The divider became 43/12 for the new vref, and the
+       release level is bounded on both sides at every corner and on CI's samples.
+     - ``ready_release_level``, ``ready_release_level_mismatch``, ``powerup_release_level``,
+       ``powerup_release_level_slow``; the 3-sigma spread in the mismatch results.
+   * - The loop bench opened only the amplifier, and its break removed the inverting gate's load. The
+       reference core's loops were never measured.
+     - Medium
+     - Tian probes at seven ports of the reference and the amplifier, with the real gate load, read
+       every loop; the amplifier's second stage was strengthened for margin.
+     - ``stability`` at every corner, -40, 27 and 85 C.
+   * - Comments gave wrong currents and levels (amplifier load, unit current, cascode line, a cascoded
+       comparator tail that does not exist).
+     - Low
+     - Each comment was corrected against a run.
+     - Read against the ``ibias``, ``startup`` and ``loops`` runs.
+   * - The step bench never judged that reset was released before the step; the test-mode bench started
+       from an operating point and compared the sequencer with the same search algorithm; the bias
+       bench held the tail node at vdd - 1.5 V.
+     - Medium
+     - The step and trip benches fail when reset is not released before their first event; the
+       test-mode bench starts from 0 V and takes the static trip code from falling trips of the codes
+       around the sequencer's code; the bias bench is loaded by the real comparator and ready block.
+     - ``response``, ``trip_trimmed``, ``testmode``, ``bias_tc``.
+   * - Transients stopped with "timestep too small" and were rerun at tighter tolerances without a known
+       cause.
+     - Medium
+     - The stops of this revision at typ and slow_cold were traced to the window check of the ready
+       block, which was removed. The whole-circuit bench at fast_hot, -40 C still stops 5.5 us in, on the
+       always-on rail's 1.5 V plateau, as the first circuit did, and its rerun passes. Its cause is not
+       known, so the rerun is kept.
+     - Every whole-circuit bench; the runner logs each rerun.
+   * - The tap settles in 19.6 ns at slow_cold against 5 ns.
+     - Low
+     - Three attempts are recorded. The response row keeps more than 70 ns of margin.
+     - ``tap_settle``, listed in ``signoff/pending``.
+   * - A 3.6 to 3.0 V step of vdda in 100 ns moved vref by 10.6 mV.
+     - Medium
+     - The reference core runs from an RC-filtered local rail, which leaves 2.5 to 3.7 mV against 2 mV.
+     - ``burst_vref``, listed in ``signoff/pending``.

@@ -241,7 +241,80 @@ Dip case never judged
    The power-down bench selects its event by a parameter, and the dip event arrived as 3 + 4e-16, so its
    checks never ran. The bench now compares the event number with a margin.
 
+Matched speed-up capacitors still lagged a falling rail
+   With the divider's capacitors matched to its resistor ratio, a 10 us fall lagged 39 mV at the tap and
+   the detector took 93 ns more, so reset asserted 71 mV below the level (2.339 V at fast_hot). The
+   capacitors are now tilted toward vdda (10 units on top, 17 below), so the tap leads a falling rail by
+   about the detector's own delay. A slow ramp sees no lead.
+
+Release level below 2.5 V at fast_hot
+   The rebuilt reference gives vref = 0.708 V at fast_hot, and the divider's 24/7 put the always-on
+   release level at 2.44 V there. The divider is now 43/12, which gives 2.567 V at fast_hot and 2.913 V
+   at slow_cold in the ready bench.
+
+Settle window missed a slow hump of vref
+   With a window of about 12 mV and a 4.7 us timer, vref at fast_hot, 85 C rose 8 mV after the sample
+   and came back without leaving the window, and the release came 14.4 mV off. A narrower window was
+   rejected because a 20-seed run moved each edge by about 3.5 mV (one sigma), and an edge across zero
+   holds reset for good. The timer went to about 12 us, before the whole check was removed (see "Settle check closed on itself").
+
+Hold divider lagged a 1 us fall
+   With 1 us edges on the dip, rst_n rose to the core rail for 0.12 us, because the rhigh divider that
+   senses half of vdda in the output stage lagged the rail. Four MIM units across each half removed it.
+
+1 ms fall stopped the power-down run
+   At fast_hot, -40 C the 1 ms fall stopped with "timestep too small" when the always-on detector
+   tripped, with a 200 ns step cap. It runs through with 100 ns.
+
 First planted fault not caught
    A hold inverter moved onto vdda stopped the normal release rather than the hold, and a void measurement
    of the assert time hid it. A different slip was planted (the series PMOS gate grounded), and the
    informational measurements are listed as allowed to fail.
+
+Settle check closed on itself
+   The window check of vref in the ready block resampled its held copy whenever vref left the window
+   and ``ok`` was low. Closing the sample switch moved the copy back inside the window, which ended the
+   resample, so near the window edge the switch, the window pair and the flags formed a closed loop
+   with the switch half on. The whole-circuit transients then stopped with "timestep too small" at
+   typ, 23.2 us in, and at slow_cold, -40 C, 11.3 us in, and the rerun at tighter tolerances stopped
+   too. Runs of the failing trip deck with the switches replaced by a 1 Mohm resistor, or with the
+   ready block of the first circuit, ran through, and a series rppd resistor ahead of the switches only
+   moved the stop to 31.3 us. The check also held the power-up release at slow_cold, 85 C until
+   30.9 us after vdda reached 3.0 V, because vref still crept 10 mV between 20 and 40 us there. The
+   check was removed and the fixed wait of about 5 us restored; a check with a timed, latched resample
+   is the next step.
+
+Trim search started before the reference had settled
+   The search now fails when vref moves by more than 1 mV during it. Started at 20 us, the rebuilt
+   reference moved 1.76 mV at typ, and started at 40 us it still moved 1.76 mV at ss, 27 C. The search
+   now starts at 60 us.
+
+Windowed ramps saved less than expected
+   The cost of a whole-circuit run lies in events, not in simulated time. A power-up from 0 V takes
+   1400 to 1600 time points, each trim decision about 430 and each trip crossing about 270, whatever
+   the ramp rate, while quiet ramps cost 2 to 5 points a microsecond. Windowed ramps therefore cut the
+   points of a trip run only from 9914 to 8197.
+
+DC reading of the trips
+   On the first circuit the whole-circuit operating point converged in about 2 s and agreed with the
+   transient. With the rebuilt reference it failed in gmin stepping, source stepping and the transient
+   fallback, with NaN on every node, and it still diverged when started from node voltages saved after
+   a power-up. The trips are read on transients.
+
+Warm start from the end of the search
+   A bench started from every node voltage saved at the end of the trim search jumped vref to 1.86 V
+   within 100 ns and held reset, because saved node voltages are not a consistent state. Every bench
+   powers up from 0 V.
+
+Tap string centred on the old vref
+   The string was generated for vref = 0.800 V, and the rebuilt reference gives 0.760 V at typ and
+   0.708 V at fast_hot, which left code 31 tripping only about 10 mV above 1.08 V at fast_hot. The
+   string was generated again for 0.760 V.
+
+Tap settling, third attempt
+   A 65 kohm string with the comparator's input pair cut from 1u/0.5u to 0.6u/0.45u settled in 4.8 ns at
+   typ and 8.2 ns at slow_cold in a block run, and wider tap switches made it worse (18.7 ns at 1 um).
+   At slow_cold the rhigh sheet resistance raises the string's resistance at the tap, and the kickback
+   adds to it. Meeting 5 ns there needs a string near 40 kohm (about 30 uA) or a tap buffer, and the
+   smaller pair raises the comparator's offset 2 to 2.7 times, which the mismatch rows could not be run
+   against in time, so no cell was changed.

@@ -22,7 +22,8 @@ to 100 at the typical corner, 200 samples in all. Each sample powers up from 0 V
 sample's vref drift into trimmed trip on the core rail as 1.08 V x (vref(T) - vref(27 C)) /
 vref(27 C), writes ``build/mismatch/samples.csv`` and then runs the trimmed whole-circuit ``trip``
 bench on the pairs that hold the five worst samples, at 27 C and at their worse temperature end.
-``--block-only`` stops after the block bench and ``--pairs=N`` runs fewer pairs.
+``--block-only`` stops after the block bench, ``--pairs=N`` runs fewer pairs and ``--jobs=N`` runs N
+pairs at a time (2 by default, each on two cores).
 
 ``signoff sim --samples 2 --seed S`` runs sample k with ``.option seed`` 10000 S + k, and it
 refuses a single sample, so the samples come in pairs. A seed in the tables below is that
@@ -31,8 +32,11 @@ refuses a single sample, so the samples come in pairs. A seed in the tables belo
 Results
 -------
 
-The figures below are from the schematic at the typical corner, 3.3 V. The comparator's offset
-drift is not in the drift figures, because the block bench does not measure it.
+The figures below come from ``make mismatch`` with ``--block-only`` on the schematic at the typical
+corner, 3.3 V, 200 samples (seed pairs 1 to 100), with the reference on its RC-filtered local rail.
+During that run the ready block that loads vref still held a window check of vref, since removed,
+which added one PMOS gate to the vref node; the static figures below do not depend on it. The
+comparator's offset drift is not in the drift figures, because the block bench does not measure it.
 
 .. list-table::
    :header-rows: 1
@@ -44,50 +48,65 @@ drift is not in the drift figures, because the block bench does not measure it.
      - Greatest
      - Unit
    * - vref at 27 C
-     - 0.7592
-     - 0.0070
-     - 0.7472
-     - 0.7722
+     - 0.7599
+     - 0.0077
+     - 0.7400
+     - 0.7811
      - V
    * - trimmed trip drift, 27 C to -40 C
-     - -3.10
-     - 0.25
-     - -3.54
-     - -2.64
+     - -3.17
+     - 0.26
+     - -4.35
+     - -2.55
      - mV
    * - trimmed trip drift, 27 C to 85 C
-     - -9.85
+     - -9.90
      - 0.16
-     - -10.13
-     - -9.50
+     - -10.27
+     - -9.28
      - mV
    * - start-up at -40 C, tail current within 5 %
-     - 12.84
-     - 0.63
-     - 11.68
-     - 14.28
+     - 14.64
+     - 0.88
+     - 12.28
+     - 17.55
      - us
+   * - tail current at -40 C
+     - 9.39
+     - 0.52
+     - 8.05
+     - 10.73
+     - uA
    * - tail current at 27 C
-     - 9.61
-     - 0.43
-     - 8.97
-     - 10.48
+     - 9.69
+     - 0.46
+     - 8.48
+     - 10.87
+     - uA
+   * - tail current at 85 C
+     - 9.31
+     - 0.39
+     - 8.26
+     - 10.31
      - uA
 
-The table holds the first 24 samples (seed pairs 1 to 12) of a run on the reference as it was
-before its local rail was added, and that run was stopped there. You must repeat it on the
-present circuit, whose vref at typ, 27 C moved from 0.760 V to 0.7599 V. The 200-sample run
-and the trip bench on the worst five samples have not been run on any circuit yet.
+vref's sigma of 7.7 mV is inside the 12 mV budget, and it keeps the untrimmed trip inside the code
+range (vref from 0.740 to 0.781 V moves the mid-code trip from 1.051 to 1.110 V). The drift of the
+trimmed trip is almost entirely the nominal curvature of vref, which falls about 7 mV from 27 C to
+85 C, and mismatch adds a sigma of 0.16 to 0.26 mV. The worst sample by drift, seed 50001, moves the
+trip by -10.27 mV at 85 C, so a trimmed trip at the low edge of its 5 mV quantisation (1.075 V) falls
+to 1.065 V, 15 mV inside the specification's 1.05 V. The five worst seeds by drift are 50001, 150002,
+900001, 590002 and 580002, all within 0.4 mV of the mean at 85 C. The trimmed whole-circuit trip
+bench was not run on them in this run.
 
-The drift is almost entirely the nominal curvature of vref (vref falls 7 mV from 27 C to 85 C
-at every corner), and mismatch adds a sigma of 0.16 to 0.25 mV of trip. The worst samples by drift
-are seeds 30001, 50002, 90001, 20001 and 70001, all within 0.3 mV of the mean at 85 C.
-
-The always-on release level of the ready block is vref x 24/7 today. Its mean is 2.60 V and its
-3-sigma spread from mismatch is 72 mV.
+The always-on release level of the ready block is vref x 43/12. Its mean at typ is 2.723 V and its
+3-sigma spread from mismatch is 83 mV. Added to the corner figures of the ready bench (2.567 V at
+fast_hot, 2.913 V at slow_cold), that spread passes both 2.5 V and 2.95 V, so a 3-sigma sample at
+those corners misses the release window. A trimmed monitor of the always-on rail replaces this
+untrimmed level.
 
 Misses
 ------
 
-Every sample misses the 10 us start-up aim (11.7 to 14.3 us), and every sample meets the
-specification's 20 us. The drift of every sample stays within 20 mV.
+Every sample misses the 10 us start-up budget of the power-up chain (12.3 to 17.5 us), and every
+sample meets the specification's 20 us. The drift of every sample stays within 20 mV.

@@ -21,7 +21,7 @@ foreach argument $argv {
 }
 set config signoff/dibor.toml
 set trip_gain 1.08
-set vref_factor [expr {24.0 / 7.0}]
+set vref_factor [expr {43.0 / 12.0}]
 
 proc fail {message} {
     puts stderr "mismatch: FAIL: $message"
@@ -95,7 +95,7 @@ foreach name {vref_v drift_cold_mv drift_hot_mv settle_us itail_cold_ua itail_ty
     puts [format "mismatch: %-14s mean %9.4f  sigma %8.4f  least %9.4f  greatest %9.4f" \
         $name $mean $sigma $least $greatest]
     if {$name eq "vref_v"} {
-        puts [format "mismatch: release level vref x 24/7, 3 sigma %.1f mV about %.3f V" \
+        puts [format "mismatch: release level vref x 43/12, 3 sigma %.1f mV about %.3f V" \
             [expr {3e3 * $sigma * $vref_factor}] [expr {$mean * $vref_factor}]]
     }
     incr column
