@@ -58,7 +58,7 @@ xload3 vdda3 0 vdda3 rst_req3 out3 outbuf
 .control
 set num_threads=1
 save v(vdda1) v(vdda2) v(vdda3) v(rst_req1) v(rst_req2) v(rst_req3) v(vref3)
-tran 20n 1m 0 100n uic
+tran 20n 1m 0 1u uic
 
 * margins of rst_req above 70 % of its own rail, from vdda = 0.3 V
 * Below 0.3 V the keeper's RC lag alone is comparable to the margin.

@@ -12,7 +12,16 @@ set header $env(SIGNOFF_HEADER)
 set netlist $env(SIGNOFF_NETLIST)
 set stdcells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
 
+# A run that fails while it searches its die's code marks the die failed and frees its lock first.
+set searching {}
 proc fail {message} {
+    global searching dir
+    if {$searching ne {}} {
+        set out [open [file join $searching failed] w]
+        puts -nonewline $out $dir
+        close $out
+        file delete -force [file join $searching lock]
+    }
     puts stderr "trimmed: $message"
     exit 1
 }
@@ -93,17 +102,100 @@ foreach vvp [glob -nocomplain [file join $root build rtl *.vvp]] {
     file copy -force $vvp [file tail $vvp]
 }
 
-# Run the trim search
-set lines {}
-if {$search} {
+# The trim code of one die
+# The search runs at 27 C with rails of its own, so its code depends only on the corner's models, the
+# mismatch seed and the circuit, not on the run's temperature or parameters. The first run of a die
+# searches and leaves the code in a folder that the runs of one signoff invocation share; every other
+# run of that die (other temperatures, other benches) reads the same code, as a trimmed part would.
+# The key hashes the header without its title, temperature and parameter lines, the netlist, the
+# search's bench files and the compiled search.
+package require md5
+proc die_key {} {
+    global root header netlist
+    set text {}
+    set file [open $header]
+    foreach line [split [read $file] \n] {
+        if {![regexp {^\s*(\*|\.temp\s|\.param\s)} $line]} {
+            append text $line \n
+        }
+    }
+    close $file
+    foreach path [list $netlist [file join $root benches trim.cir] [file join $root benches macro.inc] \
+                      [file join $root benches drivers.inc] [file join $root cells dibor.sp] trim_search.vvp] {
+        set file [open $path rb]
+        append text [read $file]
+        close $file
+    }
+    return [string tolower [md5::md5 -hex $text]]
+}
+
+# Search the code in this run's folder; the caller turns it into a shared one
+proc search_here {} {
+    global root
     file delete -force trim_code.inc
     simulate trim [list ".include [file join $root benches trim.cir]"]
     if {![file exists trim_code.inc]} {
         fail "the trim search wrote no code"
     }
-    set file [open trim_code.inc]
+}
+
+# Return the code of this run's die, searching it if no other run has
+# A run that finds the die's lock waits for the code, polling once a second up to a fixed count; a
+# lock whose process has ended is taken over, and a search that failed fails every run of the die.
+proc die_code {} {
+    global dir searching
+    set shared [file join [file dirname [file dirname $dir]] trimcodes [die_key]]
+    file mkdir $shared
+    set code [file join $shared trim_code.inc]
+    set lock [file join $shared lock]
+    set failed [file join $shared failed]
+    for {set poll 0} {$poll < 3600} {incr poll} {
+        if {[file exists $code]} {
+            puts "trimmed: code of this die read from [file join $shared trim_code.inc], searched in [read_file [file join $shared searched_in]]"
+            file copy -force $code trim_code.inc
+            return
+        }
+        if {[file exists $failed]} {
+            fail "the trim search of this die failed in [read_file $failed]"
+        }
+        if {![catch {open $lock {WRONLY CREAT EXCL}} handle]} {
+            puts $handle [pid]
+            close $handle
+            set searching $shared
+            search_here
+            set searching {}
+            set out [open [file join $shared searched_in] w]
+            puts -nonewline $out $dir
+            close $out
+            file copy -force trim_code.inc $code.part
+            file rename -force $code.part $code
+            file delete -force $lock
+            puts "trimmed: code of this die searched here and kept in $shared"
+            return
+        }
+        if {![catch {read_file $lock} holder] && [string is integer -strict $holder] \
+                && [catch {exec kill -0 $holder}]} {
+            puts "trimmed: the search holding $lock (process $holder) has ended; taking it over"
+            file delete -force $lock
+            continue
+        }
+        after 1000
+    }
+    fail "no trim code for this die after 3600 polls of $shared"
+}
+
+proc read_file {path} {
+    set file [open $path]
     set text [string trim [read $file]]
     close $file
+    return $text
+}
+
+# Run the trim search, or read the die's code
+set lines {}
+if {$search} {
+    die_code
+    set text [read_file trim_code.inc]
     if {![regexp {^\.param trimcode = ([0-9]+)$} $text -> code] || $code > 31} {
         fail "unreadable trim code: $text"
     }
