@@ -5,7 +5,7 @@ IVERILOG ?= iverilog
 RTL_OUT := build/rtl
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl bench-tests whole test crossings mismatch clean
+.PHONY: all setup rtl bench-tests whole test crossings mismatch simtime clean
 
 all: rtl
 
@@ -49,6 +49,10 @@ crossings: setup rtl
 # bench on the worst five; results in build/mismatch
 mismatch: setup rtl
 	tclsh scripts/mismatch.tcl
+
+# Summed simulation time of the last signoff run, by bench
+simtime:
+	python3 scripts/simtime.py build/signoff/dibor
 
 clean:
 	rm -rf build

@@ -37,7 +37,7 @@ xcomp vdda 0 vtap inn itail i2 compout comp
 
 .control
 set num_threads=1
-tran 20p 300n
+tran 20p 300n 0 100p
 
 * find the final level and the last time vtap is more than 1 mV from it
 let final = v(vtap)[length(v(vtap)) - 1]

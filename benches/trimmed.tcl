@@ -39,17 +39,19 @@ if {![file exists [file join $root benches $body.cir]]} {
 }
 
 # Write a deck around bench lines and run it
-# A transient that stops with "timestep too small" at the project's tolerances is run once more at the
-# kit's default Newton tolerances (abstol 1 pA, vntol 1 uV), which are tighter; both runs are logged,
-# and a second stop fails the bench. See the design failures for why the project's tolerances differ.
+# A transient that stops with "timestep too small" is run once more with ngspice's Sparse 1.3 solver
+# in place of KLU, the same tolerances otherwise; both runs are logged, and a second stop fails the
+# bench. The stops came at switching events and named the always-on rail node; the same decks ran
+# through with Sparse, or with KLU at a pivot threshold of 0.1, and gave the same trips within a few
+# microvolts (see the design failures). KLU stays first because it runs these decks 1.3 times faster.
 set stopped {Timestep too small}
 proc simulate {name lines} {
     global stopped
     set log [run_deck $name $name $lines]
     if {[regexp $stopped $log]} {
-        puts "trimmed: $name stopped with timestep too small; rerun at the kit's default tolerances"
+        puts "trimmed: $name stopped with timestep too small; rerun with the Sparse solver"
         if {$name eq "trim"} { file delete -force trim_code.inc }
-        set log [run_deck $name ${name}_retry [linsert $lines 0 ".option abstol=1e-12 vntol=1e-6"]]
+        set log [run_deck $name ${name}_retry [linsert $lines 0 ".option sparse"]]
     }
     check_log $name $log
     return $log

@@ -168,11 +168,16 @@ read against the specification, and the faults below were found by runs that tho
    * - Transients stopped with "timestep too small" and were rerun at tighter tolerances without a known
        cause.
      - Medium
-     - The stops of this revision at typ and slow_cold were traced to the window check of the ready
-       block, which was removed. The whole-circuit bench at fast_hot, -40 C still stops 5.5 us in, on the
-       always-on rail's 1.5 V plateau, as the first circuit did, and its rerun passes. Its cause is not
-       known, so the rerun is kept.
-     - Every whole-circuit bench; the runner logs each rerun.
+     - The stops of the first revision at typ and slow_cold were traced to the window check of the ready
+       block, which was removed. The stops left all came at -40 C, at a switching event (the first
+       release, the rising trip, the code-31 window), and named the always-on rail node. Five stopped
+       trip decks of mismatch samples and the slow_cold, -40 C trip deck, whose rerun at tighter
+       tolerances had stopped too, ran through with the Sparse 1.3 solver in place of KLU, and one of
+       them with KLU at a pivot threshold of 0.1, each giving the trips of the tighter rerun within
+       0.03 mV. The stops are taken as KLU's pivoting on a matrix that holds both the 1 ohm supply
+       resistance and nanoampere nodes; no circuit node was found at fault. The runner now reruns a
+       stopped transient with Sparse.
+     - Every whole-circuit bench; the runner logs each rerun; the runs are in the design failures.
    * - The tap settles in 19.6 ns at slow_cold against 5 ns.
      - Low
      - Three attempts are recorded. The response row keeps more than 70 ns of margin.

@@ -295,6 +295,45 @@ Windowed ramps saved less than expected
    the ramp rate, while quiet ramps cost 2 to 5 points a microsecond. Windowed ramps therefore cut the
    points of a trip run only from 9914 to 8197.
 
+Transient stops at -40 C traced to the linear solver
+   In a 20-sample trip run at typ, -40 C, five samples stopped with "timestep too small" at 79.6 to
+   80.6 us (the rising trip) or near 8.4 us (the first release), each naming the always-on rail node
+   vdda; in the next CI run the slow_cold, -40 C trip deck stopped at 173.5 us (the code-31 window) and
+   stopped again in its rerun at the kit's tighter tolerances. The same decks, run by hand, went through
+   with the Sparse 1.3 solver in place of KLU (all six) and with KLU at ``pivrel=0.1`` (sample 11), and
+   gave the trips of the tighter reruns within 0.03 mV. No time point was accepted between the last
+   500 ns step and the stop, so Newton's iteration failed outright at the event rather than the step
+   shrinking on a fast node. On the trip deck at typ, 27 C, Sparse ran 1.33 times and KLU at
+   ``pivrel=0.1`` 2.2 times longer than KLU, so KLU stays first and the runner reruns a stopped
+   transient with Sparse.
+
+Looser time-step control to cut the CI time
+   The trip bench's deck at typ, 27 C, code 16 (60 s, 4517 time points, most of them in the 8 switching
+   events and the power-up) was run by hand with ``trtol`` 2, 3 and 7, ``reltol`` 3e-4 and 1e-3, a looser
+   ``chgtol`` and the trapezoidal method. ``trtol=7``, ``trtol=3`` and the looser ``chgtol`` stopped with
+   "timestep too small"; ``trtol=2`` read the code-0 and code-31 falling trips 9.6 and 9.3 mV high, and
+   the trapezoidal method found no trip in either window; ``reltol=3e-4`` moved the rising trip by
+   2.2 mV and ``reltol=1e-3`` the code-16 trip by 6.8 mV. The same deck with the step capped at 50 ns in
+   place of 500 ns agreed with the project's settings within 6 uV, so those stay, and the CI time is cut
+   by searching each die's trim code once (see the README).
+
+Longer steps in the power-down bench
+   The power-down bench caps the step at 50 ns (10 us fall and dip) and 100 ns (1 ms fall). With 200 and
+   500 ns, run over its 18 points, the figures that came out agreed with the shorter steps within 0.1 mV
+   and 1 %, but five runs stopped with "timestep too small" at the always-on rail node, four of them
+   within 1.5 us of the start of the fall as the rail detector tripped; with the Sparse solver four runs
+   still stopped there. The bench keeps its 50 and 100 ns caps.
+
+Two-level tap selector to cut the CI time
+   The tap selector holds 374 of the macro's 580 transistors, most of them in the one-hot decode of the
+   32 codes, and every whole-circuit simulation evaluates all of them at every step. A selector with a
+   lower switch for each tap on the predecoded lines of bits 1:0 and an upper switch for each group of
+   four on those of bits 4:2 needs 198. On the trip deck at typ, 27 C it ran 22 % faster (76 s against
+   98 s, both on the loaded machine) and gave the same five trips within 0.06 mV, but in the tap-settling
+   bench the tap settled in 15.9 ns at typ and 24.5 ns at slow_cold against 12.6 and 19.4 ns for the
+   one-hot selector (wider upper switches gave 17.6 and 27.2 ns), because each group node hangs on a tap
+   of the string. It was not adopted: it moves a figure that already misses its limit further off.
+
 DC reading of the trips
    On the first circuit the whole-circuit operating point converged in about 2 s and agreed with the
    transient. With the rebuilt reference it failed in gmin stepping, source stepping and the transient

@@ -83,8 +83,16 @@ put "* capacitance. One-hot selection, not a tree, because a tree hangs all of i
 put "* nodes on the taps, which the string's 25 kohm cannot settle in 5 ns. Small"
 put "* switches, because Ron is small next to the string's Thevenin resistance."
 set codes [expr {1 << $bits}]
+put "* Each select line is a lower line passed by a transmission gate on its upper line, and held"
+put "* low by an NMOS while the upper line is off: three transistors in place of a six-transistor"
+put "* AND, since every simulation of the macro evaluates all 32 at every step. The select lines"
+put "* move only when the code changes, so the gate's resistance costs nothing at a trip."
 for {set k 0} {$k < $codes} {incr k} {
-    and_gate select$k [list lowerline[expr {$k & 3}] upperline[expr {$k >> 2}]] select$k
+    set lower lowerline[expr {$k & 3}]
+    set upper [expr {$k >> 2}]
+    put "xmselect${k}tn $lower upperline$upper select$k vss sg13_hv_nmos w=0.5u l=0.45u ng=1"
+    put "xmselect${k}tp $lower upper${upper}_b select$k vdda sg13_hv_pmos w=0.5u l=0.45u ng=1"
+    put "xmselect${k}pd select$k upper${upper}_b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1"
     put "xmfall$k t$k select$k falling vss sg13_hv_nmos $switch ng=1"
     put "xmrise$k t[expr {$k + $offset}] select$k rising vss sg13_hv_nmos $switch ng=1"
 }

@@ -121,8 +121,13 @@ production trim condition (27 °C, always-on rail 3.3 V, core rail forced to 1.0
 60 us on, searches the code by successive approximation from the top bit, with the tester's side of the
 search in Icarus under `d_cosim` (`benches/trim_search.sv`): a trial bit stays set only if reset stays
 released, so the search keeps the highest code whose falling trip is at or below the forced rail. The search
-fails if vref moves by more than 1 mV while it runs. The runner then runs the bench at its own corner with
-that code. `make test` first runs a known-answer test of the search (`benches/trim_search_tb.sv`, every trip
+fails if vref moves by more than 1 mV while it runs. The search runs at 27 °C on rails of its own, so its
+code depends only on the die: the corner's models, the mismatch seed and the circuit. The first run of a die
+searches it and leaves it in `trimcodes/` beside the run folders of that signoff run, under a hash of the
+header without its title, temperature and parameter lines, the netlist and the search's files; every other
+run of the die, at another temperature or in another bench, reads that code and says in its log where it was
+searched, as a trimmed part carries one code. The runner then runs the bench at its own corner with that
+code. `make test` first runs a known-answer test of the search (`benches/trim_search_tb.sv`, every trip
 code from none to 31).
 
 The trip bench reads each trip where `rst_n` crosses half the core rail on a ramp through a window about the
@@ -138,15 +143,17 @@ whole circuit do not converge reliably. Every simulation runs with `reltol=1e-4`
 `trtol=1`, a 1 TOhm shunt from every node (`rshunt=1e12`), Newton tolerances of 10 uV and 10 pA
 (`vntol=1e-5 abstol=1e-11`) and the KLU solver, set once in `signoff/dibor.toml`; the design failures list
 the transient stops that led to each of these. A trimmed bench whose transient still stops with "timestep
-too small" is run once more at the kit's default, tighter Newton tolerances, and its log says so; a second
-stop fails the bench.
+too small" is run once more with the Sparse 1.3 solver in place of KLU, and its log says so; a second stop
+fails the bench. The stops of this revision came at switching events at -40 °C and named the always-on
+rail node, and the stopped decks ran through with Sparse; the design failures give the runs.
 
-Two longer runs are make targets outside CI, and their results are in `doc/`:
+Two longer runs and the time sum are make targets outside CI; the runs' results are in `doc/`:
 
 | Target | What it runs | Record |
 |---|---|---|
 | `make mismatch` | 200 fixed-seed samples of the reference block bench at -40, 27 and 85 °C, turned into trimmed-trip drift, then the trimmed trip bench on the five worst samples | `doc/mismatch.rst` |
 | `make crossings` | every block's shortest bench at the crossings of process, supply, passives and temperature | `doc/crossings.rst` |
+| `make simtime` | sums the simulation time of the last `make test` by bench, from the runner's logs and the decks' file times | the README |
 
 ## Tools
 
@@ -156,6 +163,7 @@ Two longer runs are make targets outside CI, and their results are in `doc/`:
 | ngspice 45 with XSPICE and `d_cosim` (Icarus) | every bench |
 | Icarus Verilog | the sequencer and the benches' trim search under co-simulation |
 | Tcl | the trimmed bench runner, the string and tap-selector generators, the mismatch and crossings scripts |
+| Python 3 | `scripts/simtime.py`, the simulation-time sum |
 | IHP SG13G2 kit | sg13_hv MOS, rppd, rhigh, MIM capacitors, sg13g2 standard cells |
 
 ## Files
