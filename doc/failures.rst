@@ -333,6 +333,10 @@ Two-level tap selector to cut the CI time
    bench the tap settled in 15.9 ns at typ and 24.5 ns at slow_cold against 12.6 and 19.4 ns for the
    one-hot selector (wider upper switches gave 17.6 and 27.2 ns), because each group node hangs on a tap
    of the string. It was not adopted: it moves a figure that already misses its limit further off.
+   The select lines are now made instead from a transmission gate on each predecoded line of bits 1:0,
+   switched by the line of bits 4:2, with an NMOS holding the select low (278 transistors). The tap's
+   path is unchanged, the tap settled in 12.63 and 19.36 ns as before, and the trip deck ran 17 % faster
+   (65 s against 79 s side by side) with the same five trips within 1 uV.
 
 DC reading of the trips
    On the first circuit the whole-circuit operating point converged in about 2 s and agreed with the
