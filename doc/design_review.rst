@@ -92,8 +92,11 @@ not met yet stands in ``signoff/pending``.
      - High
      - vref sigma at most 12 mV. The untrimmed level is bounded on both sides at every corner and CI
        sample, and its 3 sigma spread is recorded until the second instance replaces it.
-     - ``trim_range_mismatch``; ``ready_release_level``; ``powerup_release_level`` and its mismatch row;
-       ``make mismatch`` (recorded in the mismatch results).
+     - ``trim_range_mismatch``; ``ready_release_level``; ``ready_release_level_mismatch``, the CI's 20
+       samples on the ready bench with the real reference and bias, in place of samples of the
+       whole-circuit power-up bench, which would cost 20 more whole-circuit runs;
+       ``powerup_release_level``; ``make mismatch`` (recorded in the mismatch results), and the 3-sigma
+       excess listed as ``dibor-release-level-3sigma``.
    * - 150 core-minutes of simulation on two cores take 75 minutes, against the 30-minute aim, and a
        second trip bench at the first circuit's cost would need 414.
      - Medium
@@ -136,9 +139,11 @@ read against the specification, and the faults below were found by runs that tho
      - Medium
      - The reference's local rail cut the overshoot after a dip to about 25 mV at typ, back within 2 mV
        8 to 9 us after the return. A window check of vref against a held sample was built and removed
-       (see the design failures), so the fixed 5 us wait is still in place.
-     - ``powerdown_vref`` (vref error at the first release after the dip); the settle check stays in
-       ``signoff/pending``.
+       (see the design failures), so the fixed 5 us wait is still in place, and vref still lies 10.4 to
+       44.7 mV, referred to the core rail, from its final value at the first release (CI run, every
+       corner, -40 and 85 C).
+     - ``powerdown_vref`` (vref error at the first release after the dip), missed and listed in
+       ``signoff/pending`` with the settle check.
    * - The ready bench drove vref from an ideal 0.8 V, so its release level read 2.76 V at every corner
        while the real one spread from 2.565 to 2.877 V.
      - High (sign-off untrue)

@@ -96,12 +96,68 @@ trimmed trip is almost entirely the nominal curvature of vref, which falls about
 85 C, and mismatch adds a sigma of 0.16 to 0.26 mV. The worst sample by drift, seed 50001, moves the
 trip by -10.27 mV at 85 C, so a trimmed trip at the low edge of its 5 mV quantisation (1.075 V) falls
 to 1.065 V, 15 mV inside the specification's 1.05 V. The five worst seeds by drift are 50001, 150002,
-900001, 590002 and 580002, all within 0.4 mV of the mean at 85 C. The trimmed whole-circuit trip
-bench was not run on them in this run.
+900001, 590002 and 580002, all within 0.4 mV of the mean at 85 C.
+
+The trimmed whole-circuit trip bench was then run on the pairs that hold those five seeds, at 27 C and
+85 C, with the command that the script runs for them (``signoff sim signoff/dibor.toml trip --corner typ
+--samples 2 --seed P --at temp=27,85 -j 2``, P = 5, 15, 90, 59 and 58), by hand from the recorded
+ranking, since the block run's sample table was not kept. The circuit was that of the block run with
+the transmission-gate select lines of the tap selector, which the block bench does not contain. Every
+figure below comes from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Code
+     - Falling trip, 27 C
+     - Falling trip, 85 C
+     - Drift
+     - Hysteresis, 85 C
+     - Trim range margin, least
+   * - 50001
+     - 15
+     - 1.0833 V
+     - 1.0730 V
+     - -10.30 mV
+     - 33.2 mV
+     - 153.7 mV
+   * - 150002
+     - 13
+     - 1.0814 V
+     - 1.0709 V
+     - -10.51 mV
+     - 32.5 mV
+     - 136.9 mV
+   * - 900001
+     - 14
+     - 1.0796 V
+     - 1.0693 V
+     - -10.34 mV
+     - 32.3 mV
+     - 149.3 mV
+   * - 590002
+     - 16
+     - 1.0816 V
+     - 1.0710 V
+     - -10.62 mV
+     - 30.5 mV
+     - 142.8 mV
+   * - 580002
+     - 15
+     - 1.0806 V
+     - 1.0698 V
+     - -10.80 mV
+     - 32.5 mV
+     - 152.1 mV
+
+The transistor-level drift agrees with the block bench's estimate (-10.30 against -10.27 mV for seed
+50001). The lowest trimmed trip, 1.0693 V, keeps 19.3 mV above 1.05 V, more than the 5 mV margin plus
+the 5 mV trim step, and every code lies well inside the trim range.
 
 The always-on release level of the ready block is vref x 43/12. Its mean at typ is 2.723 V and its
-3-sigma spread from mismatch is 83 mV. Added to the corner figures of the ready bench (2.567 V at
-fast_hot, 2.913 V at slow_cold), that spread passes both 2.5 V and 2.95 V, so a 3-sigma sample at
+3-sigma spread from mismatch is 83 mV. Added to the corner figures of the ready bench in CI (2.549 V
+at fast_hot, 2.890 V at slow_cold), that spread passes both 2.5 V and 2.95 V, so a 3-sigma sample at
 those corners misses the release window. A trimmed monitor of the always-on rail replaces this
 untrimmed level.
 
