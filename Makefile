@@ -2,10 +2,11 @@
 
 SIGNOFF ?= signoff
 IVERILOG ?= iverilog
+PYTHON ?= $(or $(PYTHON_EXE),python3)
 RTL_OUT := build/rtl
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl bench-tests whole test crossings mismatch simtime clean
+.PHONY: all setup rtl bench-tests rule-tests whole test crossings mismatch simtime clean
 
 all: rtl
 
@@ -32,13 +33,17 @@ bench-tests: benches/trim_search.sv benches/trim_search_tb.sv
 	vvp -n $(RTL_OUT)/trim_search_tb.vvp | tee $(RTL_OUT)/trim_search_tb.log
 	grep -q "^trim_search_tb: PASS" $(RTL_OUT)/trim_search_tb.log
 
+# Known-answer cases of the rule script: tie distance, wide-metal space, unreadable files
+rule-tests:
+	$(PYTHON) tests/rules/check.py
+
 # Run the whole-circuit bench at typical and print its reset timeline
 whole: setup rtl
 	$(SIGNOFF) sim signoff/dibor.toml whole --corner typ --at temp=27
 	grep -h "trimmed: code\|timeline\|errors =" build/signoff/dibor.sim.whole/spec/whole/*/command.log
 
 # Everything that CI runs: signoff on each configuration, whole
-test: setup rtl bench-tests
+test: setup rtl bench-tests rule-tests
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 # Block benches at the crossings, outside CI; results in build/crossings/summary.txt

@@ -25,4 +25,10 @@ if [ ! -f "$ivlng" ]; then
   echo "setup: ngspice has no Icarus co-simulation library ($ivlng)"
   exit 1
 fi
-echo "setup: ngspice, signoff, tclsh, iverilog and the kit are present"
+# Check the Python with KLayout's module, for the rule script
+python="${PYTHON_EXE:-python3}"
+if ! "$python" -c "import klayout.db" 2>/dev/null; then
+  echo "setup: $python has no klayout module; set PYTHON_EXE to one that has"
+  exit 1
+fi
+echo "setup: ngspice, signoff, tclsh, iverilog, the kit and KLayout's Python module are present"
