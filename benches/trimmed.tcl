@@ -39,19 +39,21 @@ if {![file exists [file join $root benches $body.cir]]} {
 }
 
 # Write a deck around bench lines and run it
-# A transient that stops with "timestep too small" is run once more with ngspice's Sparse 1.3 solver
-# in place of KLU, the same tolerances otherwise; both runs are logged, and a second stop fails the
-# bench. The stops came at switching events and named the always-on rail node; the same decks ran
-# through with Sparse, or with KLU at a pivot threshold of 0.1, and gave the same trips within a few
-# microvolts (see the design failures). KLU stays first because it runs these decks 1.3 times faster.
+# A transient that stops with "timestep too small" is run again at the kit's default, tighter Newton
+# tolerances (abstol 1 pA, vntol 1 uV), then with KLU's relative pivot threshold raised to 0.1, then
+# with ngspice's Sparse 1.3 solver. Every run is logged, and a fourth stop fails the bench. The stops
+# come at switching events, mostly at -40 C, and name the always-on rail node; no one setting got
+# through every stopped deck (see the design failures).
 set stopped {Timestep too small}
+set reruns [list tight ".option abstol=1e-12 vntol=1e-6" pivot ".option pivrel=0.1" sparse ".option sparse"]
 proc simulate {name lines} {
-    global stopped
+    global stopped reruns
     set log [run_deck $name $name $lines]
-    if {[regexp $stopped $log]} {
-        puts "trimmed: $name stopped with timestep too small; rerun with the Sparse solver"
+    foreach {label option} $reruns {
+        if {![regexp $stopped $log]} { break }
+        puts "trimmed: $name stopped with timestep too small; rerun as ${name}_$label"
         if {$name eq "trim"} { file delete -force trim_code.inc }
-        set log [run_deck $name ${name}_retry [linsert $lines 0 ".option sparse"]]
+        set log [run_deck $name ${name}_$label [linsert $lines 0 $option]]
     }
     check_log $name $log
     return $log

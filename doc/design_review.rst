@@ -174,14 +174,12 @@ read against the specification, and the faults below were found by runs that tho
        cause.
      - Medium
      - The stops of the first revision at typ and slow_cold were traced to the window check of the ready
-       block, which was removed. The stops left all came at -40 C, at a switching event (the first
-       release, the rising trip, the code-31 window), and named the always-on rail node. Five stopped
-       trip decks of mismatch samples and the slow_cold, -40 C trip deck, whose rerun at tighter
-       tolerances had stopped too, ran through with the Sparse 1.3 solver in place of KLU, and one of
-       them with KLU at a pivot threshold of 0.1, each giving the trips of the tighter rerun within
-       0.03 mV. The stops are taken as KLU's pivoting on a matrix that holds both the 1 ohm supply
-       resistance and nanoampere nodes; no circuit node was found at fault. The runner now reruns a
-       stopped transient with Sparse.
+       block, which was removed. The stops left come at switching events, mostly at -40 C, and name the
+       always-on rail node. Stopped decks were run by hand at tighter tolerances, with the Sparse solver
+       and with KLU at a pivot threshold of 0.1; each setting got through some decks that another did
+       not, and every deck got through one of them, with the same trips within 0.03 mV. No circuit node
+       was found at fault, and the cause is not proven. The runner reruns a stopped transient with each
+       setting in turn.
      - Every whole-circuit bench; the runner logs each rerun; the runs are in the design failures.
    * - The tap settles in 19.6 ns at slow_cold against 5 ns.
      - Low

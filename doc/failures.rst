@@ -295,17 +295,23 @@ Windowed ramps saved less than expected
    the ramp rate, while quiet ramps cost 2 to 5 points a microsecond. Windowed ramps therefore cut the
    points of a trip run only from 9914 to 8197.
 
-Transient stops at -40 C traced to the linear solver
+Transient stops at -40 C
    In a 20-sample trip run at typ, -40 C, five samples stopped with "timestep too small" at 79.6 to
    80.6 us (the rising trip) or near 8.4 us (the first release), each naming the always-on rail node
-   vdda; in the next CI run the slow_cold, -40 C trip deck stopped at 173.5 us (the code-31 window) and
-   stopped again in its rerun at the kit's tighter tolerances. The same decks, run by hand, went through
-   with the Sparse 1.3 solver in place of KLU (all six) and with KLU at ``pivrel=0.1`` (sample 11), and
-   gave the trips of the tighter reruns within 0.03 mV. No time point was accepted between the last
-   500 ns step and the stop, so Newton's iteration failed outright at the event rather than the step
-   shrinking on a fast node. On the trip deck at typ, 27 C, Sparse ran 1.33 times and KLU at
-   ``pivrel=0.1`` 2.2 times longer than KLU, so KLU stays first and the runner reruns a stopped
-   transient with Sparse.
+   vdda, and in the next CI run the slow_cold, -40 C trip deck stopped at 173.5 us (the code-31 window)
+   and stopped again in its rerun at the kit's tighter tolerances. No time point was accepted between
+   the last 500 ns step and the stop, so Newton's iteration failed outright at the event. Those six decks
+   ran through by hand with the Sparse 1.3 solver in place of KLU, and gave the trips of the tighter
+   reruns within 0.03 mV, so the runner's rerun was changed to Sparse. The CI run after the tap
+   selector's change then stopped 17 transients, and Sparse got only 3 of the 12 that reached it
+   through. Run by hand, the tighter tolerances got 8 of the 9 that Sparse had not through; the last
+   one (sample 10 at -40 C, stopped at 177.3 us) ran through with KLU at ``pivrel=0.1`` and with
+   ``trtol=0.5``, not with Sparse at the tighter tolerances. No one setting got through every stopped
+   deck, and no circuit node was found at fault, so the cause is left as Newton's iteration on a
+   matrix that holds both the 1 ohm supply resistance and nanoampere nodes, which is not proven. The
+   runner now reruns a stopped transient at the tighter tolerances, then with KLU at ``pivrel=0.1``,
+   then with Sparse. On the trip deck at typ, 27 C, Sparse ran 1.33 times and KLU at ``pivrel=0.1``
+   2.2 times longer than KLU at its default.
 
 Looser time-step control to cut the CI time
    The trip bench's deck at typ, 27 C, code 16 (60 s, 4517 time points, most of them in the 8 switching

@@ -143,9 +143,10 @@ whole circuit do not converge reliably. Every simulation runs with `reltol=1e-4`
 `trtol=1`, a 1 TOhm shunt from every node (`rshunt=1e12`), Newton tolerances of 10 uV and 10 pA
 (`vntol=1e-5 abstol=1e-11`) and the KLU solver, set once in `signoff/dibor.toml`; the design failures list
 the transient stops that led to each of these. A trimmed bench whose transient still stops with "timestep
-too small" is run once more with the Sparse 1.3 solver in place of KLU, and its log says so; a second stop
-fails the bench. The stops of this revision came at switching events at -40 °C and named the always-on
-rail node, and the stopped decks ran through with Sparse; the design failures give the runs.
+too small" is run again at the kit's default, tighter Newton tolerances, then with KLU's pivot threshold
+raised to 0.1, then with the Sparse 1.3 solver, and its log says so; a fourth stop fails the bench. The
+stops come at switching events, mostly at -40 °C, and name the always-on rail node, and no one of these
+settings got through every stopped deck; the design failures give the runs.
 
 Two longer runs and the time sum are make targets outside CI; the runs' results are in `doc/`:
 
