@@ -38,6 +38,11 @@ run on the circuit of this revision (``build/crossings/summary.txt`` and each be
 Results
 -------
 
+The figures come from the schematic. The run was made before the tap selector's select lines became
+transmission gates on the predecoded lines. The tap's path is the same, and side by side on the trip
+deck at typ, 27 C the two selectors gave the same five trips within 1 uV and the tap-settling bench the
+same times within 3 ps, so the crossings were not run again.
+
 .. list-table::
    :header-rows: 1
 
