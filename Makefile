@@ -3,10 +3,13 @@
 SIGNOFF ?= signoff
 IVERILOG ?= iverilog
 PYTHON ?= $(or $(PYTHON_EXE),python3)
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE_CELLS := vref amp iout bias
 RTL_OUT := build/rtl
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl bench-tests rule-tests whole test crossings mismatch simtime clean
+.PHONY: all setup rtl layout layout-png bench-tests rule-tests whole test crossings mismatch simtime clean
 
 all: rtl
 
@@ -33,6 +36,18 @@ bench-tests: benches/trim_search.sv benches/trim_search_tb.sv
 	vvp -n $(RTL_OUT)/trim_search_tb.vvp | tee $(RTL_OUT)/trim_search_tb.log
 	grep -q "^trim_search_tb: PASS" $(RTL_OUT)/trim_search_tb.log
 
+# Draw the reference core with the kit's generators; GDS stays in build/gds
+layout: $(CORE_CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl layout/resistor_layers.py
+	mkdir -p build/gds
+	PYTHON_EXE=$(PYTHON) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $<
+	test -s $@
+
+# Picture of the drawn core for the documents
+layout-png: layout
+	$(PYTHON) scripts/layout_png.py doc/layout.png $(CORE_CELLS:%=build/gds/%.gds)
+
 # Known-answer cases of the rule script: tie distance, wide-metal space, unreadable files
 rule-tests:
 	$(PYTHON) tests/rules/check.py
@@ -43,7 +58,7 @@ whole: setup rtl
 	grep -h "trimmed: code\|timeline\|errors =" build/signoff/dibor.sim.whole/spec/whole/*/command.log
 
 # Everything that CI runs: signoff on each configuration, whole
-test: setup rtl bench-tests rule-tests
+test: setup rtl layout bench-tests rule-tests
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 # Block benches at the crossings, outside CI; results in build/crossings/summary.txt

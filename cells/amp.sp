@@ -88,9 +88,6 @@ xr2r s17 s18 vss rppd w=0.5u l=72u
 xr2s s18 s19 vss rppd w=0.5u l=72u
 xr2t s19 vss vss rppd w=0.5u l=72u
 
-* Feedback node wire, about 100 um of Metal1 across the resistor array
-xcw fb vss cparasitic c=10f
-
 .ends amp_divider
 
 .subckt amp vdda vss vref vzt ibamp

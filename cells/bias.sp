@@ -36,7 +36,4 @@ xps5 i2 iref vdda vdda sg13_hv_pmos w=6u l=8u ng=1
 xpk1 iok iref vdda vdda sg13_hv_pmos w=6u l=8u ng=1
 xpk2 iok iref vdda vdda sg13_hv_pmos w=6u l=8u ng=1
 
-* Gate line across the mirror array, about 200 um of Metal1
-xcw iref vss cparasitic c=20f
-
 .ends bias

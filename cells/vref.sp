@@ -168,8 +168,6 @@ xout vloc vss pg d vref vref_output
 
 * Decouple vref
 xcv vref vss cap_cmim w=37u l=37u
-* Wire to the amplifier, comparator and ready sensor, about 300 um of Metal2
-xcw vref vss cparasitic c=25f
 
 * Bias the amplifier
 xsource vloc pg ibamp vref_source

@@ -184,16 +184,41 @@ def wide_check(layout, top):
     return violations, least
 
 
+def netlist_cells(path):
+    """Return the subcircuit names of a SPICE netlist, in lower case."""
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise RuleError(f"cannot read the netlist {path}: {error}")
+    return {line.split()[1].lower() for line in text.splitlines() if line.lower().startswith(".subckt ")}
+
+
 def main():
-    if len(sys.argv) < 2:
-        print("usage: rules.py GDS...")
+    arguments = sys.argv[1:]
+    cells = None
+    if arguments[:1] == ["--netlist"]:
+        if len(arguments) < 2:
+            print("usage: rules.py [--netlist SPICE] GDS...")
+            return 2
+        try:
+            cells = netlist_cells(arguments[1])
+        except RuleError as error:
+            print(f"rules: {error}")
+            return 1
+        arguments = arguments[2:]
+    if not arguments:
+        print("usage: rules.py [--netlist SPICE] GDS...")
         return 2
     totals = {"lub_violations": 0, "wide_space_violations": 0}
     least = {"lub_margin_um": None, "wide_space_margin_um": None}
-    for path in sys.argv[1:]:
+    for path in arguments:
         try:
             layout, top = load(path)
             print(f"rules: {path}, top cell {top.name}")
+
+            # Measure only a layout whose circuit the run simulates
+            if cells is not None and top.name.lower() not in cells:
+                raise RuleError(f"cell {top.name} is not a subcircuit of the run's netlist")
             tie_violations, tie_margin = tie_check(layout, top)
             wide_violations, wide_margin = wide_check(layout, top)
         except RuleError as error:

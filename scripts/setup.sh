@@ -13,7 +13,7 @@ if [ ${#missing[@]} -gt 0 ]; then
 fi
 
 # Fail on tools that no package here provides
-for tool in ngspice signoff tclsh iverilog; do
+for tool in ngspice signoff tclsh iverilog magic netgen klayout; do
   command -v "$tool" >/dev/null || { echo "setup: $tool is missing"; exit 1; }
 done
 if [ -z "${PDK_ROOT:-}" ] || [ ! -d "$PDK_ROOT/ihp-sg13g2" ]; then
@@ -31,4 +31,4 @@ if ! "$python" -c "import klayout.db" 2>/dev/null; then
   echo "setup: $python has no klayout module; set PYTHON_EXE to one that has"
   exit 1
 fi
-echo "setup: ngspice, signoff, tclsh, iverilog, the kit and KLayout's Python module are present"
+echo "setup: ngspice, signoff, tclsh, iverilog, Magic, Netgen, KLayout, the kit and KLayout's Python module are present"

@@ -156,6 +156,18 @@ def main():
         else:
             print(f"check: {name} ok")
 
+    # A layout whose cell the netlist does not hold
+    netlist = OUT / "netlist.spice"
+    netlist.write_text(".subckt lub_inside a b\n.ends\n")
+    for name, case, refuse in (("netlist_holds_cell", "lub_inside", False), ("netlist_lacks_cell", "lub_outside", True)):
+        status = subprocess.run([sys.executable, str(SCRIPT), "--netlist", str(netlist), str(OUT / f"{case}.gds")],
+                                capture_output=True, text=True).returncode
+        if (status != 0) != refuse:
+            misses.append(name)
+            print(f"check: {name} MISS: status {status}")
+        else:
+            print(f"check: {name} ok")
+
     # Files the script must refuse
     garbled = OUT / "garbled.gds"
     garbled.write_bytes(b"\x00\x06\x00\x02\x02\x58not a stream file at all")
