@@ -367,3 +367,27 @@ Tap settling, third attempt
    adds to it. Meeting 5 ns there needs a string near 40 kohm (about 30 uA) or a tap buffer, and the
    smaller pair raises the comparator's offset 2 to 2.7 times, which the mismatch rows could not be run
    against in time, so no cell was changed.
+
+Layout
+------
+
+Resistors lost when the marker layer went into the top cell
+   Magic writes rppd and rhigh without EXTBlock, and rhigh without nSD. With EXTBlock added over the
+   bodies in the top cell, Magic read the GDS back and extracted no resistor at all. The layer script
+   now adds the layers inside each resistor's own cell, which Magic names after the device, and it
+   fails on a body that it leaves unmarked.
+
+Follower drains side by side in the reference
+   In the first layout of vref the two follower drain lines (e3 and e5) ran next to each other and
+   coupled by 41 fF in the extraction. They now have a diode or vref line between them, and that
+   coupling is no longer among the largest of the cell.
+
+Full-width buses in the bias array
+   With every drain bus running the whole length of the mirror array, the comparator's second-stage
+   current line (i2) carried about 48 fF. Each bus now spans only its own drains, and i2 runs thin and
+   apart from the others, which leaves 19.8 fF.
+
+Metal2 of narrow devices below the area rule
+   The kit's generators give 0.5 um wide devices, the start-up bleed gate and the rhigh end pads less
+   Metal2 than M2.d allows. The layout script adds Metal2 there, and the MIM capacitors of 37 and 58 um
+   need the generator's size limit raised from 30 to 75 um.
