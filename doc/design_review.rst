@@ -189,3 +189,39 @@ read against the specification, and the faults below were found by runs that tho
      - Medium
      - The reference core runs from an RC-filtered local rail, which leaves 2.5 to 3.7 mV against 2 mV.
      - ``burst_vref``, listed in ``signoff/pending``.
+
+The drawn core in the macro
+---------------------------
+
+With the four drawn cells simulated from their extraction in every bench, the CI run found the faults
+below. None is repaired yet, and each stands in ``signoff/pending`` with its figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The reference starts in up to 24.1 us at slow_cold, -40 C against 20 us (14.3 us on the
+       schematic). The vref layout routes its nanoampere nodes on long Metal3 lines to a Metal4 spine,
+       which puts 50 to 185 fF of wiring on each.
+     - High
+     - Not made yet: a compact floorplan of vref around those nodes.
+     - ``startup``.
+   * - rst_n reaches 1.03 of the core rail at fast_hot, 85 C while vdda falls below 2.5 V (0.0064 at
+       worst on the schematic), so the planted power-down fault can no longer be told from the circuit.
+     - High
+     - Not made yet: the parasitic behind it is not found.
+     - ``powerdown_held``; ``series_gate_grounded``.
+   * - vref moves 8.3 to 15.7 mV for a 3.6 to 3.0 V step of vdda (2.9 to 3.9 mV on the schematic), and
+       after a dip it lies up to 95 mV, rail referred, from its final value at the release.
+     - Medium
+     - Not made yet.
+     - ``burst_vref``, ``powerdown_vref``.
+   * - Two transients at -40 C stop for good at the reference's local rail node: a trip run of one
+       mismatch sample and the 1 ms power-up ramp at slow_cold.
+     - Medium
+     - Not made yet; the runner's three reruns do not get through them.
+     - The mismatch trip rows and the power-up rows, each with the figures of the points that ran.

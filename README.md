@@ -23,28 +23,35 @@ comparator.
 
 ## Results
 
-The table is the specification table of the CI run of 25 December 2026 (`make test`, that is `signoff run signoff/dibor.toml`, on a clean clone of commit 8efcaba, whose circuits, benches and configuration are unchanged since). Every figure comes from the schematic with estimated wire loads; none comes from an extracted layout or from the model, which are not built yet. The Where column names the corner and point of the worst figure. Rows that are not met stand in `signoff/pending` with their reasons.
+The table is the specification table of the CI run of 25 December 2026 on a clean clone of commit 32a1317
+(`make test`, whose `signoff run signoff/dibor.toml` gave it), whose circuits, layouts, benches and
+configuration are unchanged since. The drawn core (vref, amp, iout and bias) is simulated from its
+extraction in every bench, and the other blocks from their schematics with estimated wire loads, so
+signoff calls every figure "on the schematic"; none comes from the model, which is not built yet. The Where
+column names the corner and point of the worst figure. A row that was not measured at every point has an
+empty figure; `signoff/pending` gives its reason and the figures of the points that ran. Every row that is
+not met stands there too.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | whole circuit: power-up hold, release, droop assert, recovery release; wrong reset states counted | at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
 | whole circuit as above, at every corner and both temperature ends | at most 0 | 0 |  | typ temp=-40 | 0 | 0 | met on the schematic |
-| falling trip of the core rail with the trimmed code | at least 1.05, at most 1.11 | 1.0666 | V | slow_cold temp=85 | 1.0666 | 1.0774 | met on the schematic |
-| falling trip with the trimmed code, mismatch samples | at least 1.05, at most 1.11 | 1.1036 | V | typ temp=-40 sample 3 | 1.0636 | 1.1036 | met on the schematic |
-| falling trip at the mid code (16) less 1.08 V, before trim; reported, gates nothing | no limit | -9.18 | mV | typ temp=-40 | -70.76 | 55.92 | measured on the schematic (stretch) |
-| the lesser of 1.08 V less the code-0 falling trip and the code-31 falling trip less 1.08 V, at the run's temperature and supply | at least 0 | 73.1 | mV | fast_hot temp=-40 | 73.1 | 147.24 | met on the schematic |
-| trim range margin, mismatch samples | at least 0 | 77.5 | mV | typ temp=-40 sample 3 | 77.5 | 159.6 | met on the schematic |
-| rising less falling trip of the core rail, trimmed code, normal mode | at least 20, at most 40 | 34.247 | mV | slow_cold temp=85 | 31.303 | 34.247 | met on the schematic |
-| hysteresis, mismatch samples | at least 20, at most 40 | 36.127 | mV | typ temp=27 sample 15 | 31.469 | 36.127 | met on the schematic |
-| from the start of a 1.20 to 1.00 V core-rail step with a 10 ns edge to reset asserted | at most 100 | 27.31 | ns | slow_cold temp=85 | 22.03 | 27.31 | met on the schematic |
-| stretch: the same response within 50 ns | at most 50 | 27.31 | ns | slow_cold temp=85 | 22.03 | 27.31 | met on the schematic (stretch) |
-| highest reset-output level over the core rail before the final release, while the core rail is above 0.4 V | at most 0.3 | 0.03503 |  | fast_hot temp=-40 tramp=0.001 | 3.8631e-06 | 0.03503 | met on the schematic |
-| final release less the time the always-on rail reaches 3.0 V | at most 20 | 6.7771 | us | slow_cold temp=-40 tramp=1e-05 | -117.7 | 6.7771 | met on the schematic |
-| largest deviation of the comparator bias current from its 27 C value over -40 to 85 C | at most 5 | 4.6941 | % | fast_hot vdd=3.0 | 3.5782 | 4.6941 | met on the schematic |
-| both rails together, idle, core rail at 1.2 V, taken from a transient | at most 60 | 34.806 | uA | typ | 34.806 | 34.806 | met on the schematic |
-| code shifted out by the sequencer in d_cosim against the static trip code, core rail forced to 1.085 V | at most 1 | 0 | steps | typ | 0 | 0 | met on the schematic |
-| least phase margin over every feedback loop of the design | at least 60 | 68.29 | deg | fast_hot temp=-40 | 68.29 | 79.653 | met on the schematic |
-| from a 1 us always-on edge, all nodes at 0 V, to the comparator bias current within 5% of its final value | at most 20 | 12.936 | us | slow_cold temp=-40 | 7.7791 | 12.936 | met on the schematic |
+| falling trip of the core rail with the trimmed code | at least 1.05, at most 1.11 | 1.0653 | V | fast_hot temp=85 | 1.0653 | 1.0802 | met on the schematic |
+| falling trip with the trimmed code, mismatch samples | at least 1.05, at most 1.11 |  | V |  |  |  | not measured |
+| falling trip at the mid code (16) less 1.08 V, before trim; reported, gates nothing | no limit | -3.807 | mV | typ temp=-40 | -73.485 | 59.135 | measured on the schematic (stretch) |
+| the lesser of 1.08 V less the code-0 falling trip and the code-31 falling trip less 1.08 V, at the run's temperature and supply | at least 0 | 69.933 | mV | fast_hot temp=85 | 69.933 | 148.67 | met on the schematic |
+| trim range margin, mismatch samples | at least 0 |  | mV |  |  |  | not measured |
+| rising less falling trip of the core rail, trimmed code, normal mode | at least 20, at most 40 | 27.436 | mV | fast_hot temp=-40 | 27.436 | 32.084 | met on the schematic |
+| hysteresis, mismatch samples | at least 20, at most 40 |  | mV |  |  |  | not measured |
+| from the start of a 1.20 to 1.00 V core-rail step with a 10 ns edge to reset asserted | at most 100 | 29.61 | ns | slow_cold temp=85 | 23.22 | 29.61 | met on the schematic |
+| stretch: the same response within 50 ns | at most 50 | 29.61 | ns | slow_cold temp=85 | 23.22 | 29.61 | met on the schematic (stretch) |
+| highest reset-output level over the core rail before the final release, while the core rail is above 0.4 V | at most 0.3 |  |  |  |  |  | not measured |
+| final release less the time the always-on rail reaches 3.0 V | at most 20 |  | us |  |  |  | not measured |
+| largest deviation of the comparator bias current from its 27 C value over -40 to 85 C | at most 5 | 4.5138 | % | slow_cold vdd=3.6 | 3.847 | 4.5138 | met on the schematic |
+| both rails together, idle, core rail at 1.2 V, taken from a transient | at most 60 | 37.147 | uA | typ | 37.147 | 37.147 | met on the schematic |
+| code shifted out by the sequencer in d_cosim against the static trip code, core rail forced to 1.085 V | at most 1 | 1 | steps | fast_hot | 0 | 1 | met on the schematic |
+| least phase margin over every feedback loop of the design | at least 60 | 67.33 | deg | slow_cold temp=-40 | 67.33 | 68.239 | met on the schematic |
+| from a 1 us always-on edge, all nodes at 0 V, to the comparator bias current within 5% of its final value | at most 20 | 24.054 | us | slow_cold temp=-40 | 16.708 | 24.054 | missed on the schematic |
 | real-number model's falling trip against the transistors', same corner, parameters from block runs | at most 5 |  | mV |  |  |  | not measured |
 | self-checking bench of the sequencer around the model | at most 0 |  |  |  |  |  | not measured |
 | outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
@@ -53,38 +60,47 @@ The table is the specification table of the CI run of 25 December 2026 (`make te
 | worst hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst setup slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| always-on rail at the first release of reset during the 10 us and 1 ms ramps | at least 2.5 | 2.5761 | V | fast_hot temp=-40 tramp=0.001 | 2.5761 | 3.5998 | met on the schematic |
-| rst_req edge to rst_n at half of a 0.6 V core rail, one sg13g2_buf_4 input and 100 fF | at most 10 | 0.37713 | ns | slow_cold | 0.34841 | 0.37713 | met on the schematic |
+| always-on rail at the first release of reset during the 10 us and 1 ms ramps | at least 2.5 |  | V |  |  |  | not measured |
+| always-on rail at the first release of reset during the 1 ms ramp; on the 10 us ramp the release comes after the ramp ends, so only this ramp is bounded from above | at least 2.5, at most 2.95 |  | V |  |  |  | not measured |
+| rst_req edge to rst_n at half of a 0.6 V core rail, one sg13g2_buf_4 input and 100 fF | at most 10 | 0.37704 | ns | slow_cold | 0.34867 | 0.37704 | met on the schematic |
 | wrong shifter outputs after codes 0, 21, 10 and 31 with the core rail at 0.8 V and 1.2 V | at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
 | shifter outputs not at code 31 and tm_h = 0 while the core rail ramps from 0 to 0.6 V | at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
 | rst_req released while the bias is absent or the always-on rail is below 2.5 V | at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
-| always-on rail level at which rst_req falls during a 1 ms ramp to 3.3 V | at least 2.5, at most 3 | 2.7642 | V | slow_cold | 2.7607 | 2.7642 | met on the schematic |
+| always-on rail level at which rst_req falls during a 1 ms ramp to 3.3 V | at least 2.5, at most 2.95 | 2.5522 | V | fast_hot | 2.5522 | 2.894 | met on the schematic |
+| always-on rail level at which rst_req falls during a 1 ms ramp to 3.3 V, real reference and bias, mismatch samples | at least 2.5, at most 2.95 | 2.7906 | V | typ sample 14 | 2.7024 | 2.7906 | met on the schematic |
 | comparator delay, vtap stepping 30 mV below vref from 100 mV above, PMOS mirror bias | at most 45 | 12.865 | ns | slow_cold temp=85 | 9.3514 | 12.865 | met on the schematic |
 | comparator delay, vtap stepping 30 mV above vref from 100 mV below | at most 45 | 17.751 | ns | slow_cold temp=85 | 15.528 | 17.751 | met on the schematic |
-| vtap within 1 mV of its final value after a 1.20 to 1.00 V core-rail step with a 10 ns edge, code 16 | at most 5 | 19.639 | ns | slow_cold | 12.211 | 19.639 | missed on the schematic |
+| vtap within 1 mV of its final value after a 1.20 to 1.00 V core-rail step with a 10 ns edge, code 16 | at most 5 | 19.366 | ns | slow_cold | 8.156 | 19.366 | missed on the schematic |
+| largest move of vref while the always-on rail steps from 3.6 to 3.0 V in 100 ns and back after 2 us, core rail at 1.12 V | at most 2 | 15.668 | mV | fast_hot temp=85 | 8.3199 | 15.668 | missed on the schematic |
+| highest reset-output level over the core rail while the core rail is above 0.4 V and the always-on rail below 2.5 V, 10 us fall to 0 V and a 2 us dip to 0 V | at most 0.3 | 1.0314 |  | fast_hot event=1 temp=85 | 5.8189e-06 | 1.0314 | missed on the schematic |
+| the same during a 1 ms fall of the always-on rail to 0 V | at most 0.3 | 7.2347e-06 |  | fast_hot event=2 temp=85 | 1.4424e-07 | 7.2347e-06 | met on the schematic |
+| vref at the first release after a 2 us dip of the always-on rail less its final value, referred to the core rail | at most 5 | 95.457 | mV | fast_hot event=3 temp=-40 | 7.8103 | 95.457 | missed on the schematic |
 
-The CI run took 40 min 19 s of wall time on 8 cores, above the 20 minutes aimed at; its simulations ran for
-319 min in all, summed from each run folder's first and last file times. In that run one transient, the
-10 us power-up at slow_cold, -40 C, stopped with "timestep too small" and was run again at the kit's
-default tolerances, as the bench runner does; the row's 6.78 us comes from that second run.
-The times below run from each bench's first start to its last log, with benches overlapping.
+The drawn core's own configuration, `signoff/dibor_core.toml`, passed in a run by hand on the same
+circuits and layouts: DRC and LVS clean for the four cells, `core_bias_tc` 3.84 to 4.50 % against 5 % on
+the extracted netlist (4.52 % at worst on the schematic), every N+ area outside a well within 8.6 um of a
+substrate tie (LU.b margin 11.37 um), no space beside a wide line below its limit (least margin 0.36 um),
+and the layout fault caught by LVS. In that CI run `make test` stopped after `signoff/dibor.toml`, whose
+pending list did not yet hold the rows that the extracted core broke, so the drawn core's configuration did
+not run there.
 
-| Bench | Runs | Minutes |
+The CI run took 26 min 27 s of wall time on 8 cores, against the 25-minute limit, and its simulations
+ran for 176.2 core-minutes, against the 150-minute limit and the 60 aimed at (`make simtime`, which sums the
+bench runner's ngspice times and the decks' file times; time that a run spends waiting for its die's trim
+code is not counted). Both stay open in `signoff/pending`. Fourteen transients stopped with "timestep too
+small" and were run again by the runner; two stopped in every rerun.
+
+| Bench | Runs | Core-minutes |
 |---|---|---|
-| trip | 69 | 29.7 |
-| whole | 10 | 6.5 |
-| powerup | 12 | 6.1 |
-| step | 9 | 4.5 |
-| testmode | 3 | 2.8 |
-| tapsettle | 3 | 1.4 |
-| iq | 1 | 0.6 |
-| ready | 3 | 0.6 |
-| startup | 9 | 0.3 |
-| compdelay | 6 | 0.3 |
-| ibias | 9 | 0.2 |
-| lshift | 3 | 0.1 |
-| loops | 9 | 0.1 |
-| outdelay | 3 | 0.0 |
+| trip | 69 | 104.3 |
+| powerdown | 18 | 19.5 |
+| whole | 10 | 13.6 |
+| ready | 23 | 13.4 |
+| powerup | 12 | 7.8 |
+| testmode | 3 | 7.1 |
+| step | 9 | 6.2 |
+| startup, loops, burst, tapsettle, iq, ibias, compdelay, lshift, outdelay | 49 | 4.3 |
+| all | 193 | 176.2 |
 
 ## Set-up and use
 
@@ -211,4 +227,4 @@ not drawn, which is every whole-circuit row.
 | `crossings/` | the configuration of the crossing corners, which includes `signoff/dibor.toml` |
 | `tests/faults/` | planted faults, each a patch that `signoff` applies to a copy |
 | `tests/rules/` | known-answer cases of the rule script and its list of misses |
-| `doc/` | the design review table, the design failures, the mismatch and crossings results |
+| `doc/` | the design review table, the design failures, the mismatch and crossings results, the always-on rail events that no row judges, the layout picture |
