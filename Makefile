@@ -53,7 +53,7 @@ rule-tests:
 	$(PYTHON) tests/rules/check.py
 
 # Run the whole-circuit bench at typical and print its reset timeline
-whole: setup rtl
+whole: setup rtl layout
 	$(SIGNOFF) sim signoff/dibor.toml whole --corner typ --at temp=27
 	grep -h "trimmed: code\|timeline\|errors =" build/signoff/dibor.sim.whole/spec/whole/*/command.log
 
@@ -73,6 +73,7 @@ mismatch: setup rtl
 # Summed simulation time of the last signoff run, by bench
 simtime:
 	python3 scripts/simtime.py build/signoff/dibor
+	python3 scripts/simtime.py build/signoff/dibor_core
 
 clean:
 	rm -rf build

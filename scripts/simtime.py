@@ -4,7 +4,8 @@
 Usage: python3 scripts/simtime.py [build/signoff/dibor]
 
 A command bench's runner logs "ran for S s" for each ngspice run, and those seconds are summed. A deck
-bench, run by signoff itself, is timed from its deck's write to its log's last write. Time that a run
+bench, run by signoff itself, is timed from its deck's write to its log's last write, and a command that
+writes no deck (the rule script) counts as no simulation. Time that a run
 spends waiting for the trim code of its die is not simulation and is not counted. A run folder with
 neither a runner line nor a deck and log is reported, and the script then exits non-zero.
 """
@@ -24,6 +25,9 @@ def run_seconds(folder):
         if found:
             return sum(float(value) for value in found)
     decks = list(folder.glob("*.sp"))
+    if log.exists() and not decks:
+        print(f"simtime: no simulation in {folder}")
+        return 0.0
     logs = list(folder.glob("*.log"))
     if decks and logs:
         start = min(path.stat().st_mtime for path in decks)

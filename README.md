@@ -23,14 +23,15 @@ comparator.
 
 ## Results
 
-The table is the specification table of the CI run of 25 December 2026 on a clean clone of commit 32a1317
-(`make test`, whose `signoff run signoff/dibor.toml` gave it), whose circuits, layouts, benches and
-configuration are unchanged since. The drawn core (vref, amp, iout and bias) is simulated from its
-extraction in every bench, and the other blocks from their schematics with estimated wire loads, so
-signoff calls every figure "on the schematic"; none comes from the model, which is not built yet. The Where
-column names the corner and point of the worst figure. A row that was not measured at every point has an
-empty figure; `signoff/pending` gives its reason and the figures of the points that ran. Every row that is
-not met stands there too.
+The tables are the specification tables of the CI run of 25 December 2026 on a clean clone of commit
+432ca88 (`make test`, which runs `signoff run` on `signoff/dibor.toml` and then on
+`signoff/dibor_core.toml`), whose circuits, layouts, benches and configuration are unchanged since. The drawn
+core (vref, amp, iout and bias) is simulated from its extraction in every bench, and the other blocks from
+their schematics with estimated wire loads, so signoff calls every figure of the macro "on the schematic";
+none comes from the model, which is not built yet. The Where column names the corner and point of the worst
+figure. A row that was not measured at every point has an empty figure; `signoff/pending` gives its reason
+and the figures of the points that ran. Every row that is not met stands there too. The macro's
+configuration ended at SIGNOFF OPEN and the drawn core's at SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -76,31 +77,35 @@ not met stands there too.
 | the same during a 1 ms fall of the always-on rail to 0 V | at most 0.3 | 7.2347e-06 |  | fast_hot event=2 temp=85 | 1.4424e-07 | 7.2347e-06 | met on the schematic |
 | vref at the first release after a 2 us dip of the always-on rail less its final value, referred to the core rail | at most 5 | 95.457 | mV | fast_hot event=3 temp=-40 | 7.8103 | 95.457 | missed on the schematic |
 
-The drawn core's own configuration, `signoff/dibor_core.toml`, passed in a run by hand on the same
-circuits and layouts: DRC and LVS clean for the four cells, `core_bias_tc` 3.84 to 4.50 % against 5 % on
-the extracted netlist (4.52 % at worst on the schematic), every N+ area outside a well within 8.6 um of a
-substrate tie (LU.b margin 11.37 um), no space beside a wide line below its limit (least margin 0.36 um),
-and the layout fault caught by LVS. In that CI run `make test` stopped after `signoff/dibor.toml`, whose
-pending list did not yet hold the rows that the extracted core broke, so the drawn core's configuration did
-not run there.
+The drawn core alone, extracted (`signoff/dibor_core.toml`, DRC and LVS clean for the four cells, the
+layout fault caught by LVS):
 
-The CI run took 26 min 27 s of wall time on 8 cores, against the 25-minute limit, and its simulations
-ran for 176.2 core-minutes, against the 150-minute limit and the 60 aimed at (`make simtime`, which sums the
-bench runner's ngspice times and the decks' file times; time that a run spends waiting for its die's trim
-code is not counted). Both stay open in `signoff/pending`. Fourteen transients stopped with "timestep too
-small" and were run again by the runner; two stopped in every rerun.
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| drawn core, extracted: largest deviation of the comparator bias current from its 27 C value over -40 to 85 C | at most 5 | 4.4993 | % | slow_cold vdd=3.6 | 3.8355 | 4.4993 | met |
+| parts of N+ areas outside a well farther than 20 um from a substrate tie (LU.b), own measurement | at most 0 | 0 |  | typ | 0 | 0 | met |
+| 20 um less the largest distance from an N+ area outside a well to a substrate tie | at least 0 | 11.369 | um | typ | 11.369 | 11.369 | met |
+| spaces beside wide lines on Metal1 to Metal5 and TopMetal2 below the kit's wide-line limits, own measurement | at most 0 | 0 |  | typ | 0 | 0 | met |
+| least space beside a wide line less its limit, within 2 um | at least 0 | 0.36 | um | typ | 0.36 | 0.36 | met |
+
+The CI run took 26 min 32 s of wall time on 8 cores, against the 25-minute limit, and its simulations
+ran for 176.1 core-minutes, against the 150-minute limit and the 60 aimed at (`make simtime`, which sums
+the bench runner's ngspice times and the decks' file times; time that a run spends waiting for its die's
+trim code is not counted). Both stay open in `signoff/pending`. Fourteen transients stopped with "timestep
+too small" and were run again by the runner; two stopped in every rerun.
 
 | Bench | Runs | Core-minutes |
 |---|---|---|
-| trip | 69 | 104.3 |
-| powerdown | 18 | 19.5 |
-| whole | 10 | 13.6 |
-| ready | 23 | 13.4 |
-| powerup | 12 | 7.8 |
-| testmode | 3 | 7.1 |
-| step | 9 | 6.2 |
-| startup, loops, burst, tapsettle, iq, ibias, compdelay, lshift, outdelay | 49 | 4.3 |
-| all | 193 | 176.2 |
+| trip | 69 | 103.9 |
+| powerdown | 18 | 17.7 |
+| whole | 10 | 16.3 |
+| ready | 23 | 12.8 |
+| powerup | 12 | 7.3 |
+| step | 9 | 6.6 |
+| testmode | 3 | 6.5 |
+| startup, loops, burst, tapsettle, ibias, iq, compdelay, lshift, outdelay | 49 | 4.4 |
+| ibias of the drawn core | 9 | 0.8 |
+| all | 202 | 176.1 |
 
 ## Set-up and use
 
@@ -109,8 +114,8 @@ On a fresh machine with the kit under `$PDK_ROOT`, ngspice with XSPICE and Icaru
 
 | Command | What it does |
 |---|---|
-| `make whole` | Builds the sequencer and runs the whole-circuit bench at the typical corner, 27 °C, then prints the reset timeline |
-| `make test` | Runs `signoff run` on each configuration in `signoff/`, as CI does |
+| `make whole` | Builds the sequencer, draws the core and runs the whole-circuit bench at the typical corner, 27 °C, then prints the reset timeline |
+| `make test` | Draws the core, runs the known-answer tests of the trim search and the rule script, then `signoff run` on each configuration in `signoff/`, as CI does |
 
 CI runs `.ci/run`, which calls `make test` and prints the open items of `signoff/pending`.
 
