@@ -391,3 +391,12 @@ Metal2 of narrow devices below the area rule
    The kit's generators give 0.5 um wide devices, the start-up bleed gate and the rhigh end pads less
    Metal2 than M2.d allows. The layout script adds Metal2 there, and the MIM capacitors of 37 and 58 um
    need the generator's size limit raised from 30 to 75 um.
+
+Power-down hold missed with the extracted core
+   With the drawn core in the macro, ``powerdown_held`` read 1.03 at fast_hot, 85 C on the 10 us fall.
+   The hold itself works: reset asserts 58 ns after vdda passes 2.5 V, at 2.479 V, against 2.529 V on the
+   schematic. A run of that point by hand shows vref sagging from 0.709 to 0.688 V while vdda falls at
+   360 mV/us, so the always-on detector, which trips at vref x 43/12, trips about 60 mV low. It is the
+   same coupling from the always-on rail into vref that ``burst_vref`` reads (15.7 mV with the extracted
+   core), and the next layout of vref has to cut it.
+
