@@ -109,8 +109,9 @@ foreach vvp [glob -nocomplain [file join $root build rtl *.vvp]] {
 # The trim code of one die
 # The search runs at 27 C with rails of its own, so its code depends only on the corner's models, the
 # mismatch seed and the circuit, not on the run's temperature or parameters. The first run of a die
-# searches and leaves the code in a folder that the runs of one signoff invocation share; every other
-# run of that die (other temperatures, other benches) reads the same code, as a trimmed part would.
+# searches and leaves the code in a folder that the runs of one bench in one signoff invocation share;
+# every other run of that die in the bench (other temperatures and parameters) reads the same code, as
+# a trimmed part would. Benches share no codes.
 # The key hashes the header without its title, temperature and parameter lines, the netlist, the
 # search's bench files and the compiled search.
 package require md5
@@ -148,7 +149,7 @@ proc search_here {} {
 # lock whose process has ended is taken over, and a search that failed fails every run of the die.
 proc die_code {} {
     global dir searching
-    set shared [file join [file dirname [file dirname $dir]] trimcodes [die_key]]
+    set shared [file join [file dirname $dir] trimcodes [die_key]]
     file mkdir $shared
     set code [file join $shared trim_code.inc]
     set lock [file join $shared lock]

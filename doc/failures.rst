@@ -321,7 +321,7 @@ Looser time-step control to cut the CI time
    the trapezoidal method found no trip in either window; ``reltol=3e-4`` moved the rising trip by
    2.2 mV and ``reltol=1e-3`` the code-16 trip by 6.8 mV. The same deck with the step capped at 50 ns in
    place of 500 ns agreed with the project's settings within 6 uV, so those stay, and the CI time is cut
-   by searching each die's trim code once (see the README).
+   by searching each die's trim code once in each bench (see the README).
 
 Longer steps in the power-down bench
    The power-down bench caps the step at 50 ns (10 us fall and dip) and 100 ns (1 ms fall). With 200 and

@@ -44,10 +44,10 @@ def main():
     unread = []
     total = 0.0
     rows = []
-    for bench in sorted(path for path in root.iterdir() if path.is_dir() and path.name != "trimcodes"):
+    for bench in sorted(path for path in root.iterdir() if path.is_dir()):
         seconds = 0.0
         runs = 0
-        for folder in sorted(path for path in bench.iterdir() if path.is_dir()):
+        for folder in sorted(path for path in bench.iterdir() if path.is_dir() and path.name != "trimcodes"):
             value = run_seconds(folder)
             if value is None:
                 unread.append(folder)

@@ -144,10 +144,10 @@ search in Icarus under `d_cosim` (`benches/trim_search.sv`): a trial bit stays s
 released, so the search keeps the highest code whose falling trip is at or below the forced rail. The search
 fails if vref moves by more than 1 mV while it runs. The search runs at 27 °C on rails of its own, so its
 code depends only on the die: the corner's models, the mismatch seed and the circuit. The first run of a die
-searches it and leaves it in `trimcodes/` beside the run folders of that signoff run, under a hash of the
+in a bench searches it and leaves it in `trimcodes/` beside that bench's run folders, under a hash of the
 header without its title, temperature and parameter lines, the netlist and the search's files; every other
-run of the die, at another temperature or in another bench, reads that code and says in its log where it was
-searched, as a trimmed part carries one code. The runner then runs the bench at its own corner with that
+run of the die in the same bench, at another temperature or parameter, reads that code and says in its log
+where it was searched, as a trimmed part carries one code. Benches share no codes. The runner then runs the bench at its own corner with that
 code. `make test` first runs a known-answer test of the search (`benches/trim_search_tb.sv`, every trip
 code from none to 31).
 
