@@ -24,7 +24,7 @@ comparator.
 ## Results
 
 The tables are the specification tables of the CI run of 25 December 2026 on a clean clone of commit
-432ca88 (`make test`, which runs `signoff run` on `signoff/dibor.toml` and then on
+d904483 (`make test`, which runs `signoff run` on `signoff/dibor.toml` and then on
 `signoff/dibor_core.toml`), whose circuits, layouts, benches and configuration are unchanged since. The drawn
 core (vref, amp, iout and bias) is simulated from its extraction in every bench, and the other blocks from
 their schematics with estimated wire loads, so signoff calls every figure of the macro "on the schematic";
@@ -88,24 +88,24 @@ layout fault caught by LVS):
 | spaces beside wide lines on Metal1 to Metal5 and TopMetal2 below the kit's wide-line limits, own measurement | at most 0 | 0 |  | typ | 0 | 0 | met |
 | least space beside a wide line less its limit, within 2 um | at least 0 | 0.36 | um | typ | 0.36 | 0.36 | met |
 
-The CI run took 26 min 32 s of wall time on 8 cores, against the 25-minute limit, and its simulations
-ran for 176.1 core-minutes, against the 150-minute limit and the 60 aimed at (`make simtime`, which sums
+The CI run took 25 min 52 s of wall time on 8 cores, against the 25-minute limit, and its simulations
+ran for 171.3 core-minutes, against the 150-minute limit and the 60 aimed at (`make simtime`, which sums
 the bench runner's ngspice times and the decks' file times; time that a run spends waiting for its die's
 trim code is not counted). Both stay open in `signoff/pending`. Fourteen transients stopped with "timestep
 too small" and were run again by the runner; two stopped in every rerun.
 
 | Bench | Runs | Core-minutes |
 |---|---|---|
-| trip | 69 | 103.9 |
-| powerdown | 18 | 17.7 |
-| whole | 10 | 16.3 |
-| ready | 23 | 12.8 |
-| powerup | 12 | 7.3 |
+| trip | 69 | 101.5 |
+| powerdown | 18 | 17.0 |
+| ready | 23 | 13.2 |
+| whole | 10 | 12.1 |
+| powerup | 12 | 8.6 |
+| testmode | 3 | 6.9 |
 | step | 9 | 6.6 |
-| testmode | 3 | 6.5 |
-| startup, loops, burst, tapsettle, ibias, iq, compdelay, lshift, outdelay | 49 | 4.4 |
+| startup, loops, burst, tapsettle, iq, ibias, compdelay, lshift, outdelay | 49 | 4.5 |
 | ibias of the drawn core | 9 | 0.8 |
-| all | 202 | 176.1 |
+| all | 202 | 171.3 |
 
 ## Set-up and use
 
