@@ -6,6 +6,7 @@ PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_CELLS := vref amp iout bias
+CORE_GDS := $(CORE_CELLS:%=build/gds/%.gds)
 RTL_OUT := build/rtl
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -37,16 +38,19 @@ bench-tests: benches/trim_search.sv benches/trim_search_tb.sv
 	grep -q "^trim_search_tb: PASS" $(RTL_OUT)/trim_search_tb.log
 
 # Draw the reference core with the kit's generators; GDS stays in build/gds
-layout: $(CORE_CELLS:%=build/gds/%.gds)
+layout: $(CORE_GDS)
 
-build/gds/%.gds: layout/%.tcl layout/resistor_layers.py
+# One Magic run draws all four cells. Magic does not fail when the script stops on an
+# error, so the old files are removed first and every cell is checked afterwards.
+$(CORE_GDS) &: layout/core.tcl layout/resistor_layers.py
 	mkdir -p build/gds
+	rm -f $(CORE_GDS)
 	PYTHON_EXE=$(PYTHON) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $<
-	test -s $@
+	for gds in $(CORE_GDS); do test -s $$gds || exit 1; done
 
 # Picture of the drawn core for the documents
 layout-png: layout
-	$(PYTHON) scripts/layout_png.py doc/layout.png $(CORE_CELLS:%=build/gds/%.gds)
+	$(PYTHON) scripts/layout_png.py doc/layout.png $(CORE_GDS)
 
 # Known-answer cases of the rule script: tie distance, wide-metal space, unreadable files
 rule-tests:

@@ -19,10 +19,12 @@ set num_threads=1
 save v(rst_n) v(vddc) v(vdda) v(vdda_s) v(ratio) v(half)
 
 * ramp, then 60 us more
-* The step cap is a thousandth of the ramp and at least 100 ns.
+* The step cap is a four-thousandth of the ramp and at least 100 ns. The tap selector's logic
+* resolves near 0.72 V of vdda at slow_cold, -40 C, and on the 1 ms ramp a cap of 500 ns or
+* more steps into that switching and stops with "timestep too small".
 let ramp = @vtramp[dc]
 let stop = ramp + 60u
-let cap = ramp / 1000
+let cap = ramp / 4000
 if cap < 100n
   let cap = 100n
 end
