@@ -11,7 +11,9 @@ vsc vddc_s 0 dc 0 pwl(0 0 10u {vcore} 55u {vcore} 55.01u 1.0)
 .control
 set num_threads=1
 save v(rst_n) v(half) v(vddc)
-tran 1n 55.5u 0 500n uic
+* The step is capped at 250 ns. With 500 ns a step could land inside the output stage's edge,
+* where Newton's iteration failed outright (at -40 C, as reset released).
+tran 1n 55.5u 0 250n uic
 
 * reset released before the step
 * A macro still held in reset at the step would show no response, so the run fails then.

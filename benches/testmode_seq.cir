@@ -68,7 +68,7 @@ set num_threads=1
 
 * search with the sequencer from all nodes at 0 V, then read the shifted code
 save v(so) v(done) v(clk_a) v(rst_n)
-tran 2n 100u 0 100n uic
+tran 2n 100u 0 250n uic
 meas tran t_done when v(done)=0.5 rise=1
 let seq_code = 0
 foreach bit 4 3 2 1 0

@@ -27,7 +27,9 @@ asearch_out [d_b4 d_b3 d_b2 d_b1 d_b0 d_done] [bit4 bit3 bit2 bit1 bit0 done] se
 set num_threads=1
 option temp=27
 save v(rst_n) v(half) v(xdut.vref) v(bit4) v(bit3) v(bit2) v(bit1) v(bit0) v(done)
-tran 5n 66u 0 500n uic
+* The step is capped at 250 ns. With 500 ns a step could land inside the output stage's edge,
+* where Newton's iteration failed outright (at -40 C, as reset released).
+tran 5n 66u 0 250n uic
 
 * check that the reference held still during the search
 * A reference that still moves by 1 mV, 1.35 mV on the rail, could misplace the code by a step.

@@ -42,8 +42,9 @@ if {![file exists [file join $root benches $body.cir]]} {
 # A transient that stops with "timestep too small" is run again at the kit's default, tighter Newton
 # tolerances (abstol 1 pA, vntol 1 uV), then with KLU's relative pivot threshold raised to 0.1, then
 # with ngspice's Sparse 1.3 solver. Every run is logged, and a fourth stop fails the bench. The stops
-# come at switching events, mostly at -40 C, and name the always-on rail node; no one setting got
-# through every stopped deck (see the design failures).
+# come where a long step lands inside a fast logic edge (the output stage at a trip, the tap
+# selector's logic waking up), mostly at -40 C, and name the always-on rail node. The bodies cap the
+# step at 250 ns, which removes most of them (see the design failures).
 set stopped {Timestep too small}
 set reruns [list tight ".option abstol=1e-12 vntol=1e-6" pivot ".option pivrel=0.1" sparse ".option sparse"]
 proc simulate {name lines} {

@@ -27,7 +27,9 @@ vcodetrim codetrim 0 dc {trimcode}
 .control
 set num_threads=1
 save v(rst_n) v(half) v(vddc)
-tran 5n 183.5u 0 500n uic
+* The step is capped at 250 ns. With 500 ns a step could land inside the output stage's edge,
+* where Newton's iteration failed outright (at -40 C, as reset released).
+tran 5n 183.5u 0 250n uic
 
 * reset released before the first window
 meas tran settled_ratio find v(rst_n) at=44.9u

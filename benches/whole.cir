@@ -22,7 +22,9 @@ set num_threads=1
 save v(rst_n) v(vddc) v(vdda) v(ratio)
 
 * whole sequence from all nodes at 0 V
-tran 1n 195u 0 500n uic
+* The step is capped at 250 ns. With 500 ns a step could land inside the output stage's edge,
+* where Newton's iteration failed outright (at -40 C, as reset released).
+tran 1n 195u 0 250n uic
 
 * check points: reset held, then released
 * Held reads rst_n below 0.3 of the core rail, released above 0.7 of it.

@@ -194,7 +194,8 @@ The drawn core in the macro
 ---------------------------
 
 With the four drawn cells simulated from their extraction in every bench, the CI run found the faults
-below. None is repaired yet, and each stands in ``signoff/pending`` with its figures.
+below. The first three were traced to one parasitic, the mirror gate's wiring, and the fourth to the
+benches' step caps.
 
 .. list-table::
    :header-rows: 1
@@ -205,25 +206,31 @@ below. None is repaired yet, and each stands in ``signoff/pending`` with its fig
      - Fix
      - Covered by
    * - The reference starts in up to 24.1 us at slow_cold, -40 C against 20 us (14.3 us on the
-       schematic). The vref layout routes its nanoampere nodes on long Metal3 lines to a Metal4 spine,
-       which puts 50 to 185 fF of wiring on each.
+       schematic).
      - High
-     - Not made yet: a compact floorplan of vref around those nodes.
+     - The mirror gate pg ran beside loop nodes on long Metal3 lines (64 fF to them), and every
+       capacitance from pg to a node other than vloc is charged through the mirror's diode when vloc
+       moves. pg now rises from the cascode's drain on its own column and runs above the PMOS row
+       with a vloc shield line. Start-up is at most 18.2 us.
      - ``startup``.
    * - rst_n reaches 1.03 of the core rail at fast_hot, 85 C while vdda falls below 2.5 V (0.0064 at
        worst on the schematic), so the planted power-down fault can no longer be told from the circuit.
      - High
-     - Not made yet. Reset asserts 58 ns late, at vdda 2.479 V, because vref sags 21 mV during the
-       fall and the always-on detector trips at vref x 43/12; the coupling is the one behind the next
-       row.
+     - The same shield. Reset asserted 58 ns late because vref sagged 21 mV during the fall; with pg
+       shielded every point holds reset at 0.0064 of the core rail at most, and the fault is caught
+       again.
      - ``powerdown_held``; ``series_gate_grounded``.
    * - vref moves 8.3 to 15.7 mV for a 3.6 to 3.0 V step of vdda (2.9 to 3.9 mV on the schematic), and
        after a dip it lies up to 95 mV, rail referred, from its final value at the release.
      - Medium
-     - Not made yet.
+     - The same shield takes the step to 3.9 to 7.5 mV. pg's remaining 22 fF to vss accounts for the
+       rest and was not traced to its wiring. Both rows also miss on the schematic and stay open.
      - ``burst_vref``, ``powerdown_vref``.
    * - Two transients at -40 C stop for good at the reference's local rail node: a trip run of one
        mismatch sample and the 1 ms power-up ramp at slow_cold.
      - Medium
-     - Not made yet; the runner's three reruns do not get through them.
-     - The mismatch trip rows and the power-up rows, each with the figures of the points that ran.
+     - Neither stop came from the layout. A step of 500 ns or more landed inside a fast logic edge
+       (the output buffer at a trip, the tap selector's logic waking up at 0.72 V of vdda). The
+       whole-circuit bodies cap the step at 250 ns, the 1 ms power-up ramp at 250 ns as well, and
+       both points run.
+     - The mismatch trip rows and the power-up rows.

@@ -307,10 +307,9 @@ Transient stops at -40 C
    through. Run by hand, the tighter tolerances got 8 of the 9 that Sparse had not through; the last
    one (sample 10 at -40 C, stopped at 177.3 us) ran through with KLU at ``pivrel=0.1`` and with
    ``trtol=0.5``, not with Sparse at the tighter tolerances. No one setting got through every stopped
-   deck, and no circuit node was found at fault, so the cause is left as Newton's iteration on a
-   matrix that holds both the 1 ohm supply resistance and nanoampere nodes, which is not proven. The
-   runner now reruns a stopped transient at the tighter tolerances, then with KLU at ``pivrel=0.1``,
-   then with Sparse. On the trip deck at typ, 27 C, Sparse ran 1.33 times and KLU at ``pivrel=0.1``
+   deck, and no circuit node was found at fault. The runner now reruns a stopped transient at the
+   tighter tolerances, then with KLU at ``pivrel=0.1``, then with Sparse. The stops were later traced
+   to long steps landing inside fast logic edges (see below). On the trip deck at typ, 27 C, Sparse ran 1.33 times and KLU at ``pivrel=0.1``
    2.2 times longer than KLU at its default.
 
 Looser time-step control to cut the CI time
@@ -329,6 +328,30 @@ Longer steps in the power-down bench
    and 1 %, but five runs stopped with "timestep too small" at the always-on rail node, four of them
    within 1.5 us of the start of the fall as the rail detector tripped; with the Sparse solver four runs
    still stopped there. The bench keeps its 50 and 100 ns caps.
+
+Transient stops traced to steps into logic edges
+   In the first CI run with the drawn core, seven trip decks at typ, -40 C stopped, at 79.5 to 81.2 us
+   (the rising trip), 8.5 us (the first release), 107 us and 176 us. Every node of the deck of sample 4
+   was saved over 80.5 to 82.5 us with the step capped at 250 ns. The node ``drive`` of the output
+   buffer fell at 40 V/ns at the rising trip, and the step there fell to 1.3 ps. With a 500 ns cap, the
+   step from 81.24 us lands inside that edge and Newton's iteration fails for every shorter step as
+   well. A larger ``itl4`` (40 and 100) changed nothing. With the step capped at 250 ns, six of the seven
+   decks ran through with the same trips within 10 uV, and a deck that never stopped (typ, 27 C,
+   sample 2) ran in the same time (62.6 s against 63.1 s) and gave its five trips within 2 uV. The trip,
+   whole-circuit, step and trim bodies now cap the step at 250 ns. Sample 14 still stops at the first
+   release with 250 ns (not with 200 ns), and sample 11 there with 200 ns (not with 250 ns), so no one
+   cap removes every stop and the runner's reruns stay.
+
+Power-up transient stopped as the logic woke up
+   On the 1 ms ramp at slow_cold, -40 C the power-up transient stopped with "timestep too small" at
+   238.4 us in every rerun of the runner, naming vloc. It still stopped there with the schematics of
+   all four drawn cells, without vref's wiring capacitance, with plain resistors in the rail filter and
+   without the charging diode, so neither the layout nor that node was the cause. A run with the step
+   capped at 300 ns went through, and its saved nodes show the tap selector's predecoder switching at
+   about 239.5 us, where vdda reaches 0.72 V and the high-voltage logic resolves. Its nodes there moved
+   several hundred times faster than a microsecond earlier, and the step fell to 2 ns. A 1 us step, and
+   a 500 ns one, lands inside that switching, where Newton's iteration fails and no shorter step
+   recovers. The 1 ms ramp now steps at most 250 ns.
 
 Two-level tap selector to cut the CI time
    The tap selector holds 374 of the macro's 580 transistors, most of them in the one-hot decode of the
@@ -398,5 +421,25 @@ Power-down hold missed with the extracted core
    schematic. A run of that point by hand shows vref sagging from 0.709 to 0.688 V while vdda falls at
    360 mV/us, so the always-on detector, which trips at vref x 43/12, trips about 60 mV low. It is the
    same coupling from the always-on rail into vref that ``burst_vref`` reads (15.7 mV with the extracted
-   core), and the next layout of vref has to cut it.
+   core). The shielded mirror gate below removed it: every power-down point then held reset, at most
+   0.0064 of the core rail.
+
+Mirror gate coupled to the loop nodes
+   The first layout of vref ran the mirror gate pg on Metal3 along the unit NMOS array between d and e5,
+   beside a in the PMOS row and beside ibamp in the bias row, and the extraction gave pg 185 fF of
+   wiring, 64 fF of it to loop nodes. The start-up bench at slow_cold, -40 C and the burst bench at
+   fast_hot, 85 C were run on the extracted netlist with groups of capacitances taken out. With every
+   capacitance of pg except the one to vloc removed, start-up took 13.7 us against 24.1 us and the burst
+   move was 3.7 mV against 15.7 mV, close to the runs with no wiring at all (13.0 us and 3.8 mV). When
+   vloc moves, pg has to follow it, and the charge of every capacitance from pg to a node other than
+   vloc flows through the diode xpm1, which moves every mirror copy at once. pg now rises from the
+   cascode's drain on its own Metal4 column, runs at the top of the PMOS row with a vloc line between
+   it and the loop nodes, and is kept from ibamp by another vloc line. Its wiring to loop nodes fell to
+   about 15 fF, start-up to 18.2 us and the burst move to 7.4 mV at the same corners. The shield itself
+   couples its neighbour to vloc, so that neighbour was chosen by adding 20 fF from each node to vloc
+   in the netlist: the burst move rose 3.0 mV for c, 1.7 mV for a and 0.8 mV for n1 and vref, and by
+   less than 0.1 mV (or fell) for b, d, e3, e5, vc and ibamp. The line below the shield is e5.
+   Removing pg's 22 fF to vss would take the burst move to 6.2 mV and start-up to 16.6 us, but its
+   source was not found: a Metal4 roof at vloc over pg under the supply capacitor, whose bottom plate
+   is vss, took off only 1 fF and was not kept.
 

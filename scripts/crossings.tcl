@@ -5,7 +5,7 @@
 # the opposite corner of the resistors and capacitors; slow_cold is the sign-off corner that is slow
 # and cold at 3.0 V. Each bench runs at every one of them, at -40 C and at 85 C.
 set corners slow_cold,fast_hot_low,slow_bcs,fast_wcs
-set benches {startup ibias loops burst compdelay tapsettle outdelay lshift ready}
+set benches {startup ibias loops burst compdelay tapsettle outdelay lshift ready ready_slow}
 if {[llength $argv] > 0} {
     set benches $argv
 }
