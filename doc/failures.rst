@@ -439,7 +439,11 @@ Mirror gate coupled to the loop nodes
    couples its neighbour to vloc, so that neighbour was chosen by adding 20 fF from each node to vloc
    in the netlist: the burst move rose 3.0 mV for c, 1.7 mV for a and 0.8 mV for n1 and vref, and by
    less than 0.1 mV (or fell) for b, d, e3, e5, vc and ibamp. The line below the shield is e5.
-   Removing pg's 22 fF to vss would take the burst move to 6.2 mV and start-up to 16.6 us, but its
-   source was not found: a Metal4 roof at vloc over pg under the supply capacitor, whose bottom plate
-   is vss, took off only 1 fF and was not kept.
+   Moving pg's remaining 22 fF to vss onto vloc in the netlist took the burst move to 3.9 mV and
+   start-up to 15.9 us. Extractions of the cell with pg cut into labelled pieces put 2.5 fF of it in
+   the start-up pulse's column, 2.7 fF in the spine column, 2.6 fF in the cascode's column and 8.9 fF
+   in the PMOS row, 5.7 fF of that from the bottom plates (vss) of the two large MIM capacitors above
+   the gate heads. A Metal4 roof at vloc over the pg line alone took off 1 fF. A roof over the shield,
+   the pg line, the gate straps and the gate heads of both PMOS rows took off 3.5 fF and is kept: pg's
+   wiring to vss is 19.0 fF, start-up 17.8 us and the burst move 6.8 mV.
 

@@ -161,8 +161,64 @@ at fast_hot, 2.890 V at slow_cold), that spread passes both 2.5 V and 2.95 V, so
 those corners misses the release window. A trimmed monitor of the always-on rail replaces this
 untrimmed level.
 
+With the drawn core
+-------------------
+
+The block run was repeated with the four drawn cells simulated from their extraction (``make mismatch``
+with ``--block-only`` on commit 62ce4ab, where the vref layout shields the mirror gate pg, same 200
+samples). The static figures barely move, and start-up becomes slower, because pg's remaining wiring to
+nodes other than its source rail is charged through the mirror's diode while the filtered rail rises.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Mean
+     - Sigma
+     - Least
+     - Greatest
+     - Unit
+   * - vref at 27 C
+     - 0.7610
+     - 0.0080
+     - 0.7413
+     - 0.7806
+     - V
+   * - trimmed trip drift, 27 C to -40 C
+     - -3.24
+     - 0.28
+     - -4.02
+     - -2.50
+     - mV
+   * - trimmed trip drift, 27 C to 85 C
+     - -9.99
+     - 0.17
+     - -10.45
+     - -9.53
+     - mV
+   * - start-up at -40 C, tail current within 5 %
+     - 17.84
+     - 0.96
+     - 15.33
+     - 20.39
+     - us
+   * - tail current at 27 C
+     - 9.75
+     - 0.48
+     - 8.54
+     - 10.82
+     - uA
+
+The release level vref x 43/12 has a 3-sigma spread of 86.3 mV about 2.727 V. The five worst seeds by
+drift are 720001, 470002, 270002, 640001 and 210002 (-10.45 to -10.28 mV at 85 C), and the trimmed trip
+bench was not run on them.
+
 Misses
 ------
 
-Every sample misses the 10 us start-up budget of the power-up chain (12.3 to 17.5 us), and every
-sample meets the specification's 20 us. The drift of every sample stays within 20 mV.
+On the schematic every sample misses the 10 us start-up budget of the power-up chain (12.3 to 17.5 us),
+and every sample meets the specification's 20 us. With the drawn core every sample misses the 10 us
+budget as well (15.3 to 20.4 us), 25 of the 200 take more than 19 us, and two exceed 20 us (seed
+900001 at 20.39 us and seed 180001 at 20.11 us). The specification's start-up row is judged at the
+corners without mismatch, where the worst point (slow_cold, -40 C) takes 18.2 us. The drift of every
+sample stays within 20 mV.

@@ -15,8 +15,9 @@ You run the three events at the three corners and both temperature ends with::
 
    signoff sim signoff/dibor.toml powerdown --at event=4,5,6 -j 3 --out build/margins/powerdown
 
-The figures below come from that run on 25 December 2026, on commit 432ca88, with the drawn core
-simulated from its extraction and the other blocks from their schematics.
+The figures below come from that run on 25 December 2026, on commit 62ce4ab (the vref layout with the
+shielded mirror gate), with the drawn core simulated from its extraction and the other blocks from their
+schematics.
 
 Results
 -------
@@ -39,8 +40,8 @@ Results
    * - 4
      - the same dip
      - vref at the first release less its final value, referred to the core rail
-     - 9.4 mV
-     - 62.1 mV
+     - 6.9 mV
+     - 99.6 mV
      - fast_hot, 85 C
    * - 5
      - 1 ms fall of vdda from 3.6 to 2.4 V
@@ -57,21 +58,23 @@ Results
    * - 6
      - 3.6 to 3.0 V step of vdda in 100 ns, held 2 us
      - least rst_n over the core rail (reset must stay released)
-     - 0.99999
      - 1.0
-     - every point
+     - 1.0
+     - every point that ran
    * - 6
      - the same step
      - largest move of vref
-     - 8.6 mV
-     - 15.7 mV
+     - 4.0 mV
+     - 7.5 mV
      - fast_hot, 85 C
 
 Reset is held through every dip and fall, and it stays released through the step. The dip with 1 us
 edges comes closest to the 0.3 bound that the power-down rows use (0.259 at fast_hot, -40 C), because the
 core-domain hold has less time to turn on than with 10 us edges. After a dip the release still comes with
-vref up to 62 mV off, as in the dip that ``powerdown_vref`` judges, because the ready block waits a fixed
-5 us instead of checking that vref has settled. The step moves vref by as much as the ``burst_vref`` row
+vref up to 99.6 mV off, as in the dip that ``powerdown_vref`` judges, because the ready block waits a
+fixed 5 us instead of checking that vref has settled. At fast_hot, 85 C reset released 7.4 us after the
+dip's return, with vref still 65 mV high; the other points released after 9.9 to 10.9 us and lay 6.9 to
+9.5 mV off. The step moves vref by as much as the ``burst_vref`` row
 reads with the extracted core.
 
 Misses

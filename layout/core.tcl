@@ -580,6 +580,14 @@ riser pg $pg_column $level(pg)
 riser pg $spine(pg) $level(pg)
 set pmos_pg_level $level(pg)
 
+# Roof pg and the gate heads with vloc under the MIM capacitors, whose bottom plates are vss
+set roof_low [expr {$level(shield) - 0.15}]
+set roof_high [expr {[lindex $dev(xpv1,gate) 2] + 0.5}]
+foreach {x1 x2} [list 3.0 [expr {$pg_column - 0.5}] [expr {$pg_column + 0.5}] 61.0 66.0 104.2] {
+    rect m4 $x1 $roof_low $x2 $roof_high
+    via 3 [expr {$x1 + 1.0}] $level(shield)
+}
+
 # Place and wire the bias copies
 set order {pd3 xpb1 xpb2 xpb3 xpb4 xpb5 xpb6 xpb7 xpb8 xpb9 xpb10 pd4}
 set x 3.0
@@ -606,6 +614,10 @@ reach vloc 2.6 $source_shield_level
 riser vloc 62.9 $source_shield_level
 riser pg 2.4 $source_gate_level
 riser pg 2.4 $pmos_pg_level
+set roof_low [expr {$source_shield_level - 0.15}]
+set roof_high [expr {[lindex $dev(xpb1,gate) 2] + 0.5}]
+rect m4 3.0 $roof_low 61.0 $roof_high
+via 3 4.0 $source_shield_level
 
 # Tie the well rails to vloc
 stack vloc 62.9 $rail(pmos)

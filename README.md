@@ -166,8 +166,15 @@ whole circuit do not converge reliably. Every simulation runs with `reltol=1e-4`
 the transient stops that led to each of these. A trimmed bench whose transient still stops with "timestep
 too small" is run again at the kit's default, tighter Newton tolerances, then with KLU's pivot threshold
 raised to 0.1, then with the Sparse 1.3 solver, and its log says so; a fourth stop fails the bench. The
-stops come at switching events, mostly at -40 °C, and name the always-on rail node, and no one of these
-settings got through every stopped deck; the design failures give the runs.
+stops come where a long step lands inside a fast logic edge, the output buffer at a trip or the tap
+selector's logic waking up on the always-on ramp, mostly at -40 °C. The whole-circuit bodies therefore cap
+the step at 250 ns, and the 1 ms power-up ramp at 250 ns as well, which leaves a few stops for the reruns;
+the design failures give the runs.
+
+The ready block is judged by two decks. `benches/ready.sp` ramps the always-on rail to 3.6 V in 100 us
+with the bias mirrors cut and with them in place, and `benches/ready_slow.sp` ramps it to 3.3 V in 1 ms
+and reads the release level, at the corners and on 20 mismatch samples. In one deck the three cases shared
+every time step, and each sample took about six times longer.
 
 Two longer runs and the time sum are make targets outside CI; the runs' results are in `doc/`:
 
@@ -203,7 +210,9 @@ hold. `make rule-tests` runs its known-answer cases on small generated layouts. 
 
 In `signoff/dibor.toml` the four cells carry their layout, so every bench of the macro simulates the drawn
 core from its extraction (capacitance only) and the other blocks from their schematics with their
-estimated wire loads. signoff writes "on the schematic" in a row's status whenever a block of its bench is
+estimated wire loads. The reference's mirror gate pg runs on its own Metal4 column from the cascode's drain
+and above the PMOS row with a vloc shield line beside it, because every capacitance from pg to a node other
+than its source rail vloc moves the mirror copies when vloc moves (start-up and the always-on rail steps). signoff writes "on the schematic" in a row's status whenever a block of its bench is
 not drawn, which is every whole-circuit row.
 
 ![The four drawn cells](doc/layout.png)
