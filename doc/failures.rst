@@ -367,6 +367,21 @@ Two-level tap selector to cut the CI time
    path is unchanged, the tap settled in 12.63 and 19.36 ns as before, and the trip deck ran 17 % faster
    (65 s against 79 s side by side) with the same five trips within 1 uV.
 
+One deck for three ready cases
+   The ready bench simulated its three cases (100 us ramps without and with the bias, the 1 ms ramp)
+   in one deck, and so each of its 23 runs, 20 of them mismatch samples that only need the 1 ms ramp,
+   took the shortest step of any case at every time point. The 1 ms ramp now runs alone in
+   ``benches/ready_slow.sp``: the bench's time fell from 13.2 to 2.8 core-minutes, with the same
+   release levels at the three corners. The mismatch samples draw their devices anew in the smaller
+   deck, so their levels differ (2.686 to 2.794 V against 2.700 to 2.789 V).
+
+Longer steps in the power-down bench, second attempt
+   With the step on the 1 ms fall capped at 250 ns in place of 100 ns, the six runs of that fall took
+   about half the time, but the run at typ, -40 C stopped with "timestep too small" at 213 us, where
+   the rail detector trips, and the power-down bench is a plain deck with no rerun. The cap stays at
+   100 ns. A zero-amplitude pulse source that would hold the step short only around such events gave
+   22250 time points on a 100 us test deck, because every breakpoint restarts the step small.
+
 DC reading of the trips
    On the first circuit the whole-circuit operating point converged in about 2 s and agreed with the
    transient. With the rebuilt reference it failed in gmin stepping, source stepping and the transient
