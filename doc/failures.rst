@@ -462,3 +462,14 @@ Mirror gate coupled to the loop nodes
    the pg line, the gate straps and the gate heads of both PMOS rows took off 3.5 fF and is kept: pg's
    wiring to vss is 19.0 fF, start-up 17.8 us and the burst move 6.8 mV.
 
+Sequencer flow
+--------------
+
+Synthesis hung in a CI run
+   In the first CI run with the ``seqflow`` bench, Yosys stopped in the stock flow's ABC step right after
+   writing the gate netlist for ABC and stayed there until the bench's 10-minute time-out, late in the run
+   while the whole-circuit benches still held the other cores. The same script ran through in 2 min 39 s
+   with an empty home folder and in about 3 min next to eight busy loops, and the cause was not found.
+   Synthesis, which otherwise takes seconds, now gets five minutes and one more try, the bench 20 minutes,
+   and the bench stands first in the configuration, so that it runs while cores are still free.
+

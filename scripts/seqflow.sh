@@ -24,11 +24,23 @@ export TMPDIR=$work/tmp XDG_RUNTIME_DIR=$work/runtime KLAYOUT_HOME=$work/klayout
 start=$SECONDS
 
 # Run the stock flow stage by stage, with its output in flow.log
+# Synthesis takes seconds, but in one CI run Yosys hung in its ABC step until the bench's time-out,
+# so it gets five minutes and a second try.
+run_stage() {
+  timeout "$2" make --file="$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/seq/config.mk" \
+    WORK_HOME="$work" NUM_CORES=2 "$1" >>flow.log 2>&1
+}
 for stage in synth floorplan place cts route finish; do
   echo "seqflow: $stage"
-  make --file="$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/seq/config.mk" \
-    WORK_HOME="$work" NUM_CORES=2 "$stage" >>flow.log 2>&1 ||
-    fail "stage $stage failed, see $work/flow.log"
+  if [[ $stage == synth ]]; then
+    if ! run_stage synth 300; then
+      echo "seqflow: synthesis failed or hung, running it again"
+      rm -rf "$work/results" "$work/logs" "$work/objects" "$work/reports"
+      run_stage synth 300 || fail "stage synth failed twice, see $work/flow.log"
+    fi
+  else
+    run_stage "$stage" 1800 || fail "stage $stage failed, see $work/flow.log"
+  fi
 done
 echo "seqflow: flow done in $((SECONDS - start)) s"
 
