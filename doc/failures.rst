@@ -465,11 +465,14 @@ Mirror gate coupled to the loop nodes
 Sequencer flow
 --------------
 
-Synthesis hung in a CI run
+Synthesis hung in the CI runs
    In the first CI run with the ``seqflow`` bench, Yosys stopped in the stock flow's ABC step right after
    writing the gate netlist for ABC and stayed there until the bench's 10-minute time-out, late in the run
-   while the whole-circuit benches still held the other cores. The same script ran through in 2 min 39 s
-   with an empty home folder and in about 3 min next to eight busy loops, and the cause was not found.
-   Synthesis, which otherwise takes seconds, now gets five minutes and one more try, the bench 20 minutes,
-   and the bench stands first in the configuration, so that it runs while cores are still free.
+   while the whole-circuit benches still held the other cores. Yosys waited on the pipe from its ABC
+   process (``yosys-abc -s``), which waited on the pipe from Yosys. With five minutes for synthesis and a
+   second try, the next CI run hung the same way twice. The same script ran through in 2 min 39 s by hand
+   with the bench's environment and an empty home folder, in about 3 min next to eight busy loops, under
+   ``signoff sim`` next to 21 trip runs, and under ``signoff run`` of a configuration that held only this
+   bench, so the cause was not found. The bench is left out of ``signoff/dibor.toml`` and its rows stay
+   open with the figures of the hand runs.
 

@@ -188,7 +188,10 @@ stage or a missing figure makes it exit non-zero. LVS of the sequencer is left o
 `make lvs` fails as installed: for this platform it compares nothing and writes only "LVS not supported on
 this platform".
 
-The figures below come from `signoff sim signoff/dibor.toml seqflow --corner typ -j 2`, which took 2 min 28 s.
+The figures below come from `signoff sim signoff/dibor.toml seqflow --corner typ -j 2` with the bench in the
+configuration, which took 2 min 28 s. In both clean-clone CI runs with that bench, Yosys hung in the flow's
+ABC step, so the bench is left out of `signoff/dibor.toml` and its rows stay open in `signoff/pending`; you
+run the flow by hand with `bash scripts/seqflow.sh`.
 
 | Figure | Limit | Value | Unit |
 |---|---|---|---|
