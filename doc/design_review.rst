@@ -211,7 +211,8 @@ benches' step caps.
      - The mirror gate pg ran beside loop nodes on long Metal3 lines (64 fF to them), and every
        capacitance from pg to a node other than vloc is charged through the mirror's diode when vloc
        moves. pg now rises from the cascode's drain on its own column and runs above the PMOS row
-       with a vloc shield line. Start-up is at most 18.2 us.
+       with a vloc shield line, and a vloc roof covers it and the gate heads under the MIM plates.
+       Start-up is at most 17.8 us.
      - ``startup``.
    * - rst_n reaches 1.03 of the core rail at fast_hot, 85 C while vdda falls below 2.5 V (0.0064 at
        worst on the schematic), so the planted power-down fault can no longer be told from the circuit.
@@ -223,8 +224,9 @@ benches' step caps.
    * - vref moves 8.3 to 15.7 mV for a 3.6 to 3.0 V step of vdda (2.9 to 3.9 mV on the schematic), and
        after a dip it lies up to 95 mV, rail referred, from its final value at the release.
      - Medium
-     - The same shield takes the step to 3.9 to 7.5 mV. pg's remaining 22 fF to vss accounts for the
-       rest and was not traced to its wiring. Both rows also miss on the schematic and stay open.
+     - The same shield and roof take the step to 3.5 to 6.8 mV. pg's remaining 19 fF to vss, spread
+       over its columns and rows, accounts for most of the rest. Both rows also miss on the schematic
+       and stay open.
      - ``burst_vref``, ``powerdown_vref``.
    * - Two transients at -40 C stop for good at the reference's local rail node: a trip run of one
        mismatch sample and the 1 ms power-up ramp at slow_cold.

@@ -24,7 +24,7 @@ comparator.
 ## Results
 
 The tables are the specification tables of the CI run of 25 December 2026 on a clean clone of commit
-d904483 (`make test`, which runs `signoff run` on `signoff/dibor.toml` and then on
+282c57a (`make test`, which runs `signoff run` on `signoff/dibor.toml` and then on
 `signoff/dibor_core.toml`), whose circuits, layouts, benches and configuration are unchanged since. The drawn
 core (vref, amp, iout and bias) is simulated from its extraction in every bench, and the other blocks from
 their schematics with estimated wire loads, so signoff calls every figure of the macro "on the schematic";
@@ -37,22 +37,22 @@ configuration ended at SIGNOFF OPEN and the drawn core's at SIGNOFF PASS.
 |---|---|---|---|---|---|---|---|
 | whole circuit: power-up hold, release, droop assert, recovery release; wrong reset states counted | at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
 | whole circuit as above, at every corner and both temperature ends | at most 0 | 0 |  | typ temp=-40 | 0 | 0 | met on the schematic |
-| falling trip of the core rail with the trimmed code | at least 1.05, at most 1.11 | 1.0653 | V | fast_hot temp=85 | 1.0653 | 1.0802 | met on the schematic |
-| falling trip with the trimmed code, mismatch samples | at least 1.05, at most 1.11 |  | V |  |  |  | not measured |
-| falling trip at the mid code (16) less 1.08 V, before trim; reported, gates nothing | no limit | -3.807 | mV | typ temp=-40 | -73.485 | 59.135 | measured on the schematic (stretch) |
-| the lesser of 1.08 V less the code-0 falling trip and the code-31 falling trip less 1.08 V, at the run's temperature and supply | at least 0 | 69.933 | mV | fast_hot temp=85 | 69.933 | 148.67 | met on the schematic |
-| trim range margin, mismatch samples | at least 0 |  | mV |  |  |  | not measured |
-| rising less falling trip of the core rail, trimmed code, normal mode | at least 20, at most 40 | 27.436 | mV | fast_hot temp=-40 | 27.436 | 32.084 | met on the schematic |
-| hysteresis, mismatch samples | at least 20, at most 40 |  | mV |  |  |  | not measured |
-| from the start of a 1.20 to 1.00 V core-rail step with a 10 ns edge to reset asserted | at most 100 | 29.61 | ns | slow_cold temp=85 | 23.22 | 29.61 | met on the schematic |
-| stretch: the same response within 50 ns | at most 50 | 29.61 | ns | slow_cold temp=85 | 23.22 | 29.61 | met on the schematic (stretch) |
-| highest reset-output level over the core rail before the final release, while the core rail is above 0.4 V | at most 0.3 |  |  |  |  |  | not measured |
-| final release less the time the always-on rail reaches 3.0 V | at most 20 |  | us |  |  |  | not measured |
+| falling trip of the core rail with the trimmed code | at least 1.05, at most 1.11 | 1.0652 | V | fast_hot temp=85 | 1.0652 | 1.08 | met on the schematic |
+| falling trip with the trimmed code, mismatch samples | at least 1.05, at most 1.11 | 1.063 | V | typ temp=85 sample 16 | 1.063 | 1.0837 | met on the schematic |
+| falling trip at the mid code (16) less 1.08 V, before trim; reported, gates nothing | no limit | -3.824 | mV | typ temp=-40 | -73.406 | 59.139 | measured on the schematic (stretch) |
+| the lesser of 1.08 V less the code-0 falling trip and the code-31 falling trip less 1.08 V, at the run's temperature and supply | at least 0 | 69.924 | mV | fast_hot temp=85 | 69.924 | 148.64 | met on the schematic |
+| trim range margin, mismatch samples | at least 0 | 113.86 | mV | typ temp=85 sample 14 | 113.86 | 160.47 | met on the schematic |
+| rising less falling trip of the core rail, trimmed code, normal mode | at least 20, at most 40 | 32.389 | mV | slow_cold temp=27 | 29.659 | 32.389 | met on the schematic |
+| hysteresis, mismatch samples | at least 20, at most 40 | 33.764 | mV | typ temp=27 sample 13 | 29.897 | 33.764 | met on the schematic |
+| from the start of a 1.20 to 1.00 V core-rail step with a 10 ns edge to reset asserted | at most 100 | 29.67 | ns | slow_cold temp=85 | 23.28 | 29.67 | met on the schematic |
+| stretch: the same response within 50 ns | at most 50 | 29.67 | ns | slow_cold temp=85 | 23.28 | 29.67 | met on the schematic (stretch) |
+| highest reset-output level over the core rail before the final release, while the core rail is above 0.4 V | at most 0.3 | 0.035164 |  | fast_hot temp=-40 tramp=0.001 | 3.5741e-06 | 0.035164 | met on the schematic |
+| final release less the time the always-on rail reaches 3.0 V | at most 20 | 5.6099 | us | slow_cold temp=85 tramp=1e-05 | -124.54 | 5.6099 | met on the schematic |
 | largest deviation of the comparator bias current from its 27 C value over -40 to 85 C | at most 5 | 4.5138 | % | slow_cold vdd=3.6 | 3.847 | 4.5138 | met on the schematic |
-| both rails together, idle, core rail at 1.2 V, taken from a transient | at most 60 | 37.147 | uA | typ | 37.147 | 37.147 | met on the schematic |
+| both rails together, idle, core rail at 1.2 V, taken from a transient | at most 60 | 37.133 | uA | typ | 37.133 | 37.133 | met on the schematic |
 | code shifted out by the sequencer in d_cosim against the static trip code, core rail forced to 1.085 V | at most 1 | 1 | steps | fast_hot | 0 | 1 | met on the schematic |
 | least phase margin over every feedback loop of the design | at least 60 | 67.33 | deg | slow_cold temp=-40 | 67.33 | 68.239 | met on the schematic |
-| from a 1 us always-on edge, all nodes at 0 V, to the comparator bias current within 5% of its final value | at most 20 | 24.054 | us | slow_cold temp=-40 | 16.708 | 24.054 | missed on the schematic |
+| from a 1 us always-on edge, all nodes at 0 V, to the comparator bias current within 5% of its final value | at most 20 | 17.834 | us | slow_cold temp=-40 | 13.745 | 17.834 | met on the schematic |
 | real-number model's falling trip against the transistors', same corner, parameters from block runs | at most 5 |  | mV |  |  |  | not measured |
 | self-checking bench of the sequencer around the model | at most 0 |  |  |  |  |  | not measured |
 | outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
@@ -61,21 +61,21 @@ configuration ended at SIGNOFF OPEN and the drawn core's at SIGNOFF PASS.
 | worst hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst setup slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| always-on rail at the first release of reset during the 10 us and 1 ms ramps | at least 2.5 |  | V |  |  |  | not measured |
-| always-on rail at the first release of reset during the 1 ms ramp; on the 10 us ramp the release comes after the ramp ends, so only this ramp is bounded from above | at least 2.5, at most 2.95 |  | V |  |  |  | not measured |
+| always-on rail at the first release of reset during the 10 us and 1 ms ramps | at least 2.5 | 2.5515 | V | fast_hot temp=85 tramp=0.001 | 2.5515 | 3.5998 | met on the schematic |
+| always-on rail at the first release of reset during the 1 ms ramp; on the 10 us ramp the release comes after the ramp ends, so only this ramp is bounded from above | at least 2.5, at most 2.95 | 2.5515 | V | fast_hot temp=85 tramp=0.001 | 2.5515 | 2.8896 | met on the schematic |
 | rst_req edge to rst_n at half of a 0.6 V core rail, one sg13g2_buf_4 input and 100 fF | at most 10 | 0.37704 | ns | slow_cold | 0.34867 | 0.37704 | met on the schematic |
 | wrong shifter outputs after codes 0, 21, 10 and 31 with the core rail at 0.8 V and 1.2 V | at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
 | shifter outputs not at code 31 and tm_h = 0 while the core rail ramps from 0 to 0.6 V | at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
 | rst_req released while the bias is absent or the always-on rail is below 2.5 V | at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
-| always-on rail level at which rst_req falls during a 1 ms ramp to 3.3 V | at least 2.5, at most 2.95 | 2.5522 | V | fast_hot | 2.5522 | 2.894 | met on the schematic |
-| always-on rail level at which rst_req falls during a 1 ms ramp to 3.3 V, real reference and bias, mismatch samples | at least 2.5, at most 2.95 | 2.7906 | V | typ sample 14 | 2.7024 | 2.7906 | met on the schematic |
+| always-on rail level at which rst_req falls during a 1 ms ramp to 3.3 V | at least 2.5, at most 2.95 | 2.5502 | V | fast_hot | 2.5502 | 2.8912 | met on the schematic |
+| always-on rail level at which rst_req falls during a 1 ms ramp to 3.3 V, real reference and bias, mismatch samples | at least 2.5, at most 2.95 | 2.7942 | V | typ sample 3 | 2.6857 | 2.7942 | met on the schematic |
 | comparator delay, vtap stepping 30 mV below vref from 100 mV above, PMOS mirror bias | at most 45 | 12.865 | ns | slow_cold temp=85 | 9.3514 | 12.865 | met on the schematic |
 | comparator delay, vtap stepping 30 mV above vref from 100 mV below | at most 45 | 17.751 | ns | slow_cold temp=85 | 15.528 | 17.751 | met on the schematic |
 | vtap within 1 mV of its final value after a 1.20 to 1.00 V core-rail step with a 10 ns edge, code 16 | at most 5 | 19.366 | ns | slow_cold | 8.156 | 19.366 | missed on the schematic |
-| largest move of vref while the always-on rail steps from 3.6 to 3.0 V in 100 ns and back after 2 us, core rail at 1.12 V | at most 2 | 15.668 | mV | fast_hot temp=85 | 8.3199 | 15.668 | missed on the schematic |
-| highest reset-output level over the core rail while the core rail is above 0.4 V and the always-on rail below 2.5 V, 10 us fall to 0 V and a 2 us dip to 0 V | at most 0.3 | 1.0314 |  | fast_hot event=1 temp=85 | 5.8189e-06 | 1.0314 | missed on the schematic |
-| the same during a 1 ms fall of the always-on rail to 0 V | at most 0.3 | 7.2347e-06 |  | fast_hot event=2 temp=85 | 1.4424e-07 | 7.2347e-06 | met on the schematic |
-| vref at the first release after a 2 us dip of the always-on rail less its final value, referred to the core rail | at most 5 | 95.457 | mV | fast_hot event=3 temp=-40 | 7.8103 | 95.457 | missed on the schematic |
+| largest move of vref while the always-on rail steps from 3.6 to 3.0 V in 100 ns and back after 2 us, core rail at 1.12 V | at most 2 | 6.7838 | mV | fast_hot temp=85 | 3.5062 | 6.7838 | missed on the schematic |
+| highest reset-output level over the core rail while the core rail is above 0.4 V and the always-on rail below 2.5 V, 10 us fall to 0 V and a 2 us dip to 0 V | at most 0.3 | 0.0064254 |  | slow_cold event=3 temp=-40 | 5.821e-06 | 0.0064254 | met on the schematic |
+| the same during a 1 ms fall of the always-on rail to 0 V | at most 0.3 | 7.2161e-06 |  | fast_hot event=2 temp=85 | 1.4425e-07 | 7.2161e-06 | met on the schematic |
+| vref at the first release after a 2 us dip of the always-on rail less its final value, referred to the core rail | at most 5 | 65.048 | mV | fast_hot event=3 temp=-40 | 23.78 | 65.048 | missed on the schematic |
 
 The drawn core alone, extracted (`signoff/dibor_core.toml`, DRC and LVS clean for the four cells, the
 layout fault caught by LVS):
@@ -86,26 +86,28 @@ layout fault caught by LVS):
 | parts of N+ areas outside a well farther than 20 um from a substrate tie (LU.b), own measurement | at most 0 | 0 |  | typ | 0 | 0 | met |
 | 20 um less the largest distance from an N+ area outside a well to a substrate tie | at least 0 | 11.369 | um | typ | 11.369 | 11.369 | met |
 | spaces beside wide lines on Metal1 to Metal5 and TopMetal2 below the kit's wide-line limits, own measurement | at most 0 | 0 |  | typ | 0 | 0 | met |
-| least space beside a wide line less its limit, within 2 um | at least 0 | 0.36 | um | typ | 0.36 | 0.36 | met |
+| least space beside a wide line less its limit, within 2 um | at least 0 | 0.21 | um | typ | 0.21 | 0.21 | met |
 
-The CI run took 25 min 52 s of wall time on 8 cores, against the 25-minute limit, and its simulations
-ran for 171.3 core-minutes, against the 150-minute limit and the 60 aimed at (`make simtime`, which sums
+The CI run took 27 min 19 s of wall time on 8 cores, against the 25-minute limit, and its simulations
+ran for 175.8 core-minutes, against the 150-minute limit and the 60 aimed at (`make simtime`, which sums
 the bench runner's ngspice times and the decks' file times; time that a run spends waiting for its die's
-trim code is not counted). Both stay open in `signoff/pending`. Fourteen transients stopped with "timestep
-too small" and were run again by the runner; two stopped in every rerun.
+trim code is not counted). Both stay open in `signoff/pending`. Four transients stopped with "timestep too
+small" and went through in the runner's reruns (three in the first, one in the second). The sum varies from run to run with the load of the
+machine: an earlier clean-clone run of the same benches (commit 791b12c) summed 147.5 core-minutes for the
+macro, 89.4 of them in the trip bench against 108.0 here.
 
 | Bench | Runs | Core-minutes |
 |---|---|---|
-| trip | 69 | 101.5 |
-| powerdown | 18 | 17.0 |
-| ready | 23 | 13.2 |
-| whole | 10 | 12.1 |
-| powerup | 12 | 8.6 |
-| testmode | 3 | 6.9 |
-| step | 9 | 6.6 |
-| startup, loops, burst, tapsettle, iq, ibias, compdelay, lshift, outdelay | 49 | 4.5 |
+| trip | 69 | 108.0 |
+| powerdown | 18 | 18.1 |
+| whole | 10 | 14.9 |
+| powerup | 12 | 10.3 |
+| step | 9 | 8.5 |
+| testmode | 3 | 7.2 |
+| ready_slow, startup, loops, ready, burst, tapsettle, iq, ibias, compdelay, lshift, outdelay | 75 | 8.0 |
 | ibias of the drawn core | 9 | 0.8 |
-| all | 202 | 171.3 |
+| rules of the drawn core | 3 | 0.0 |
+| all | 208 | 175.8 |
 
 ## Set-up and use
 
