@@ -304,6 +304,14 @@ proc to_rail {name side y} {
     rect m1 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$dev($name,bottom) + 0.1}]
 }
 
+# Roof a band with Metal4 pieces, each tied by a via to the shield line below
+proc roof {low high shield_y spans} {
+    foreach {x1 x2} $spans {
+        rect m4 $x1 $low $x2 $high
+        via 3 [expr {$x1 + 1.0}] $shield_y
+    }
+}
+
 # Join a column to a Metal5 plate
 proc plate {net x y} {
     global columns
@@ -581,12 +589,8 @@ riser pg $spine(pg) $level(pg)
 set pmos_pg_level $level(pg)
 
 # Roof pg and the gate heads with vloc under the MIM capacitors, whose bottom plates are vss
-set roof_low [expr {$level(shield) - 0.15}]
-set roof_high [expr {[lindex $dev(xpv1,gate) 2] + 0.5}]
-foreach {x1 x2} [list 3.0 [expr {$pg_column - 0.5}] [expr {$pg_column + 0.5}] 61.0 66.0 104.2] {
-    rect m4 $x1 $roof_low $x2 $roof_high
-    via 3 [expr {$x1 + 1.0}] $level(shield)
-}
+roof [expr {$level(shield) - 0.15}] [expr {[lindex $dev(xpv1,gate) 2] + 0.5}] $level(shield) \
+    [list 3.0 [expr {$pg_column - 0.5}] [expr {$pg_column + 0.5}] 61.0 66.0 104.2]
 
 # Place and wire the bias copies
 set order {pd3 xpb1 xpb2 xpb3 xpb4 xpb5 xpb6 xpb7 xpb8 xpb9 xpb10 pd4}
@@ -614,10 +618,8 @@ reach vloc 2.6 $source_shield_level
 riser vloc 62.9 $source_shield_level
 riser pg 2.4 $source_gate_level
 riser pg 2.4 $pmos_pg_level
-set roof_low [expr {$source_shield_level - 0.15}]
-set roof_high [expr {[lindex $dev(xpb1,gate) 2] + 0.5}]
-rect m4 3.0 $roof_low 61.0 $roof_high
-via 3 4.0 $source_shield_level
+roof [expr {$source_shield_level - 0.15}] [expr {[lindex $dev(xpb1,gate) 2] + 0.5}] \
+    $source_shield_level {3.0 61.0}
 
 # Tie the well rails to vloc
 stack vloc 62.9 $rail(pmos)
