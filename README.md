@@ -94,7 +94,9 @@ the bench runner's ngspice times and the decks' file times; time that a run spen
 trim code is not counted). Both stay open in `signoff/pending`. Four transients stopped with "timestep too
 small" and went through in the runner's reruns (three in the first, one in the second). The sum varies from run to run with the load of the
 machine: an earlier clean-clone run of the same benches (commit 791b12c) summed 147.5 core-minutes for the
-macro, 89.4 of them in the trip bench against 108.0 here.
+macro, 89.4 of them in the trip bench against 108.0 here. A later clean-clone run of 3069a6f, which
+changes only the code of the layout script (the GDS is the same) and the documents, gave the same tables
+in 24 min 58 s and 160.2 core-minutes (97.4 of them in the trip bench).
 
 | Bench | Runs | Core-minutes |
 |---|---|---|
