@@ -9,8 +9,12 @@ CORE_CELLS := vref amp iout bias
 CORE_GDS := $(CORE_CELLS:%=build/gds/%.gds)
 RTL_OUT := build/rtl
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RUN ?= build/signoff/dibor
+CORE_RUN ?= $(RUN)_core
+WAVES ?=
+PLOT_VENV := build/venv-datasheet
 
-.PHONY: all setup rtl layout layout-png bench-tests rule-tests whole test crossings mismatch simtime clean
+.PHONY: all setup rtl layout layout-png bench-tests rule-tests whole test crossings mismatch simtime datasheet clean
 
 all: rtl
 
@@ -78,6 +82,18 @@ mismatch: setup rtl
 simtime:
 	python3 scripts/simtime.py build/signoff/dibor
 	python3 scripts/simtime.py build/signoff/dibor_core
+
+# Datasheet table and curves from a finished signoff run; matplotlib goes into a venv under build/
+# WAVES can name other run folders (signoff sim) that hold the step and power-up waveforms.
+datasheet: $(PLOT_VENV)/installed
+	$(PLOT_VENV)/bin/python tests/datasheet/check.py
+	$(PLOT_VENV)/bin/python scripts/datasheet.py $(RUN) --core-run $(CORE_RUN) $(WAVES:%=--waves %) \
+		$(if $(RUN_LABEL),--label "$(RUN_LABEL)") $(if $(CORE_RUN_LABEL),--core-label "$(CORE_RUN_LABEL)")
+
+$(PLOT_VENV)/installed:
+	python3 -m venv $(PLOT_VENV)
+	$(PLOT_VENV)/bin/pip install --quiet matplotlib==3.10.9
+	touch $@
 
 clean:
 	rm -rf build

@@ -45,4 +45,9 @@ let valid_us = (t_release - t_vdda) * 1e6
 let first_release_us = t_first * 1e6
 echo "first_release_us = $&first_release_us"
 echo "valid_us = $&valid_us"
+
+* waveform for the datasheet, the whole run
+set wr_singlescale
+set wr_vecnames
+wrdata powerup_wave.txt v(vdda) v(vddc) v(rst_n)
 .endc

@@ -30,4 +30,21 @@ end
 meas tran asserted when v(rst_n)=v(half) fall=1 from=55u
 let delay_ns = (asserted - 55u) * 1e9
 echo "delay_ns = $&delay_ns"
+
+* waveform for the datasheet, 54.7 to 55.2 us
+* The slice goes into a plot of its own, because wrdata writes a vector against its plot's scale.
+let start = floor(length(time) * (1 - mean(time ge 54.7u)) + 0.5)
+let stop = start + floor(length(time) * mean(time ge 54.7u and time le 55.2u) + 0.5) - 1
+let wave_time = time[start,stop]
+let wave_vddc = v(vddc)[start,stop]
+let wave_rst_n = v(rst_n)[start,stop]
+set run_plot = $curplot
+setplot new
+let time = {$run_plot}.wave_time
+let vddc = {$run_plot}.wave_vddc
+let rst_n = {$run_plot}.wave_rst_n
+setscale time
+set wr_singlescale
+set wr_vecnames
+wrdata step_wave.txt vddc rst_n
 .endc
