@@ -11,8 +11,7 @@ vtmsel tmsel 0 dc 0
 * 1: 10 us fall to 0 V, 2: 1 ms fall to 0 V, 3: 2 us dip to 0 V with 10 us edges, 4: the same dip
 * with 1 us edges, 5: 1 ms fall from 3.6 to 2.4 V, 6: 3.6 to 3.0 V step in 100 ns held 2 us.
 * Rows judge events 1 to 3. Events 4 to 6 are run by hand for the design record.
-.param tup=5u
-.param tstart=35u
+.param tstart=5u
 .param shape={floor(event + 0.5)}
 .param vhigh={max(vdd, 3.6 * (shape > 4))}
 .param vlow={shape == 5 ? 2.4 : shape == 6 ? 3.0 : 0}
@@ -20,8 +19,9 @@ vtmsel tmsel 0 dc 0
 .param tlow={shape == 3 ? 2u : shape == 4 ? 2u : shape == 6 ? 2u : 1}
 .param tstop={shape == 3 ? tstart + 70u : shape == 4 ? tstart + 70u : shape == 6 ? tstart + 30u : tstart + tfall + 20u}
 
-* always-on rail up from 0 V, then the event
-vsa vdda_s 0 dc {vhigh} pwl(0 0 {tup} {vhigh} {tstart} {vhigh} {tstart + tfall} {vlow}
+* always-on rail settled at the operating point, then the event
+* Power-up is judged by its own benches, so the run starts with the reference settled.
+vsa vdda_s 0 dc {vhigh} pwl(0 {vhigh} {tstart} {vhigh} {tstart + tfall} {vlow}
 + {tstart + tfall + tlow} {vlow} {tstart + 2*tfall + tlow} {vhigh})
 vstart start_value 0 dc {tstart}
 vstop stop_value 0 dc {tstop}
@@ -40,7 +40,7 @@ bratio ratio 0 v = v(rst_n) / max(v(vddc), 0.1)
 set num_threads=1
 save v(rst_n) v(vddc) v(vdda) v(ratio) v(xdut.vref)
 
-* power up from 0 V, then the event
+* the event from the operating point
 let start = @vstart[dc]
 let stop = @vstop[dc]
 let shape = @vevent[dc]
@@ -50,9 +50,9 @@ set stop = "$&stop"
 * The 1 ms falls cap the step at 100 ns. At 200 ns the fast_hot run at -40 C stopped with
 * "timestep too small" as the rail detector tripped.
 if abs(shape - 2) < 0.5 or abs(shape - 5) < 0.5
-  tran 1n $stop 0 100n uic
+  tran 1n $stop 0 100n
 else
-  tran 1n $stop 0 50n uic
+  tran 1n $stop 0 50n
 end
 
 * reset released through the step

@@ -40,22 +40,22 @@ adac [d_t4 d_t3 d_t2 d_t1 d_t0 d_so d_done] [bit4 bit3 bit2 bit1 bit0 so done] d
 .else
 
 * static trips of four codes, from seq_code - 1 up
-* After power-up in test mode the core rail falls from 1.15 to 1.02 V at 5 mV/us once for each
-* code, and returns to 1.15 V before the next code is set with 100 ns edges.
-vsa vdda_s 0 dc 0 pwl(0 0 5u {vdd})
-vsc vddc_s 0 dc 0 pwl(0 0 5u 1.15 30u 1.15 56u 1.02 58u 1.15 62u 1.15 88u 1.02 90u 1.15
-+ 94u 1.15 120u 1.02 122u 1.15 126u 1.15 152u 1.02)
+* From the operating point in test mode the core rail falls from 1.15 to 1.02 V at 5 mV/us once
+* for each code, and returns to 1.15 V before the next code is set with 100 ns edges.
+vsa vdda_s 0 dc {vdd}
+vsc vddc_s 0 dc 1.15 pwl(0 1.15 5u 1.15 31u 1.02 33u 1.15 37u 1.15 63u 1.02 65u 1.15
++ 69u 1.15 95u 1.02 97u 1.15 101u 1.15 127u 1.02)
 vtmsel tmsel 0 dc 1
-vbit4 bit4 0 dc 0 pwl(0 {bit(probe(0), 4)} 59u {bit(probe(0), 4)} 59.1u {bit(probe(1), 4)}
-+ 91u {bit(probe(1), 4)} 91.1u {bit(probe(2), 4)} 123u {bit(probe(2), 4)} 123.1u {bit(probe(3), 4)})
-vbit3 bit3 0 dc 0 pwl(0 {bit(probe(0), 3)} 59u {bit(probe(0), 3)} 59.1u {bit(probe(1), 3)}
-+ 91u {bit(probe(1), 3)} 91.1u {bit(probe(2), 3)} 123u {bit(probe(2), 3)} 123.1u {bit(probe(3), 3)})
-vbit2 bit2 0 dc 0 pwl(0 {bit(probe(0), 2)} 59u {bit(probe(0), 2)} 59.1u {bit(probe(1), 2)}
-+ 91u {bit(probe(1), 2)} 91.1u {bit(probe(2), 2)} 123u {bit(probe(2), 2)} 123.1u {bit(probe(3), 2)})
-vbit1 bit1 0 dc 0 pwl(0 {bit(probe(0), 1)} 59u {bit(probe(0), 1)} 59.1u {bit(probe(1), 1)}
-+ 91u {bit(probe(1), 1)} 91.1u {bit(probe(2), 1)} 123u {bit(probe(2), 1)} 123.1u {bit(probe(3), 1)})
-vbit0 bit0 0 dc 0 pwl(0 {bit(probe(0), 0)} 59u {bit(probe(0), 0)} 59.1u {bit(probe(1), 0)}
-+ 91u {bit(probe(1), 0)} 91.1u {bit(probe(2), 0)} 123u {bit(probe(2), 0)} 123.1u {bit(probe(3), 0)})
+vbit4 bit4 0 dc 0 pwl(0 {bit(probe(0), 4)} 34u {bit(probe(0), 4)} 34.1u {bit(probe(1), 4)}
++ 66u {bit(probe(1), 4)} 66.1u {bit(probe(2), 4)} 98u {bit(probe(2), 4)} 98.1u {bit(probe(3), 4)})
+vbit3 bit3 0 dc 0 pwl(0 {bit(probe(0), 3)} 34u {bit(probe(0), 3)} 34.1u {bit(probe(1), 3)}
++ 66u {bit(probe(1), 3)} 66.1u {bit(probe(2), 3)} 98u {bit(probe(2), 3)} 98.1u {bit(probe(3), 3)})
+vbit2 bit2 0 dc 0 pwl(0 {bit(probe(0), 2)} 34u {bit(probe(0), 2)} 34.1u {bit(probe(1), 2)}
++ 66u {bit(probe(1), 2)} 66.1u {bit(probe(2), 2)} 98u {bit(probe(2), 2)} 98.1u {bit(probe(3), 2)})
+vbit1 bit1 0 dc 0 pwl(0 {bit(probe(0), 1)} 34u {bit(probe(0), 1)} 34.1u {bit(probe(1), 1)}
++ 66u {bit(probe(1), 1)} 66.1u {bit(probe(2), 1)} 98u {bit(probe(2), 1)} 98.1u {bit(probe(3), 1)})
+vbit0 bit0 0 dc 0 pwl(0 {bit(probe(0), 0)} 34u {bit(probe(0), 0)} 34.1u {bit(probe(1), 0)}
++ 66u {bit(probe(1), 0)} 66.1u {bit(probe(2), 0)} 98u {bit(probe(2), 0)} 98.1u {bit(probe(3), 0)})
 vprobe0 probe0 0 dc {probe(0)}
 vprobe1 probe1 0 dc {probe(1)}
 vprobe2 probe2 0 dc {probe(2)}
@@ -86,10 +86,10 @@ alterparam phase = 1
 alterparam seq_code = $seq_code
 reset
 save v(rst_n) v(half) v(vddc)
-tran 2n 152u 0 500n uic
+tran 2n 127u 0 500n
 set static_code = -1
 foreach window 0 1 2 3
-  let start = 30u + $window * 32u
+  let start = 5u + $window * 32u
   let stop = start + 26u
   meas tran t_trip when v(rst_n)=v(half) fall=1 from=$&start to=$&stop
   meas tran trip_v find v(vddc) at=t_trip

@@ -295,6 +295,33 @@ Windowed ramps saved less than expected
    the ramp rate, while quiet ramps cost 2 to 5 points a microsecond. Windowed ramps therefore cut the
    points of a trip run only from 9914 to 8197.
 
+Power-up in every bench
+   The trip, trim-search, step, power-down and test-mode static-trip runs now start from the whole
+   circuit's operating point instead of powering up from 0 V, which the power-up and whole-circuit
+   benches still do. With the rebuilt reference, the shunt and the extracted core the operating point
+   converges after dynamic gmin stepping with the reference running, unlike the first attempts in "DC
+   reading of the trips". Each run checks that vref is above 0.5 V at the start, so an operating point
+   with the reference off fails the run. Side by side on an idle machine at typ, -40 C, a trip run went
+   from 55 to 37 s and a trim search from 45 to 32 s; a step run went from about 40 to 10 s. The figures
+   agree with the power-up runs within 0.2 mV for the falling trips and 0.1 ns for the response; the
+   rising trip at -40 C came out 2 mV higher, because the reference had not quite settled 45 us after
+   power-up. The first time step after the operating point stopped at the reference's local rail
+   (``vloc``) in 2 of the 63 trip runs at typ with mismatch, and both passed the first rerun. At
+   fast_hot, -40 C with mismatch samples, which CI does not run, one sample needed the third rerun.
+
+Cost of a code change
+   A run with every node saved shows where a code change spends its 300 time points: the tap selector's
+   predecode and select lines glitch rail to rail for about 20 ns while the five level shifters flip at
+   slightly different times. The glitches end before the comparator can respond and do not reach rst_n,
+   so the cost is left in place. Relaxing reltol to 1e-3 in the search alone cut its time by 40 % but
+   was not kept, because the search decides on differences below a millivolt; trtol=7, itl4 of 40 and
+   100, and trapezoidal integration saved little or nothing.
+
+250 ns steps on the 1 ms power-down fall, second try
+   With the runs starting from the operating point, 250 ns steps on the 1 ms fall took 143 to 145 s at
+   typ, slow_cold and fast_hot, 85 C, against 110 to 125 s with 100 ns, so the step cap is not what sets
+   that run's cost, and fast_hot, -40 C stopped again at 297.9 us. The cap stays at 100 ns.
+
 Transient stops at -40 C
    In a 20-sample trip run at typ, -40 C, five samples stopped with "timestep too small" at 79.6 to
    80.6 us (the rising trip) or near 8.4 us (the first release), each naming the always-on rail node

@@ -565,7 +565,7 @@ def plot_step(path, run, waves, run_label):
         delay = log_figure(run_folder / "command.log", "delay_ns")
         sources.add(source_of("step", run_folder))
         colour = TEMP_COLOURS.get(point.params.get("temp", 27.0), "0.3")
-        times = [(time - 55e-6) * 1e9 for time in data["time"]]
+        times = [(time - 5e-6) * 1e9 for time in data["time"]]
         axes.plot(times, data["rst_n"], color=colour, label=f"rst_n, {temp_text(point)}, {fmt(delay)} ns")
         axes.plot(times, data["vddc"], color=colour, linestyle="--", linewidth=0.8)
     axes.set_xlim(-50, 180)

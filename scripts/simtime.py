@@ -3,6 +3,8 @@
 
 Usage: python3 scripts/simtime.py [build/signoff/dibor]
 
+The fault runs under faults/NAME/run are summed with the rest, each bench on a row of its own.
+
 A command bench's runner logs "ran for S s" for each ngspice run, and those seconds are summed. A deck
 bench, run by signoff itself, is timed from its deck's write to its log's last write, and a command that
 writes no deck (the rule script) counts as no simulation. Time that a run
@@ -37,25 +39,33 @@ def run_seconds(folder):
 
 
 def main():
-    root = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/dibor") / "spec"
+    run = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/dibor")
+    root = run / "spec"
     if not root.is_dir():
         print(f"simtime: no run folders under {root}")
         return 1
+
+    # The fault runs are part of the run's simulation time
+    roots = [("", root)]
+    for fault in sorted((run / "faults").glob("*/run/spec")):
+        roots.append((f"fault {fault.parent.parent.name}: ", fault))
+
     unread = []
     total = 0.0
     rows = []
-    for bench in sorted(path for path in root.iterdir() if path.is_dir()):
-        seconds = 0.0
-        runs = 0
-        for folder in sorted(path for path in bench.iterdir() if path.is_dir() and path.name != "trimcodes"):
-            value = run_seconds(folder)
-            if value is None:
-                unread.append(folder)
-                continue
-            seconds += value
-            runs += 1
-        rows.append((seconds, bench.name, runs))
-        total += seconds
+    for label, spec in roots:
+        for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
+            seconds = 0.0
+            runs = 0
+            for folder in sorted(path for path in bench.iterdir() if path.is_dir() and path.name != "trimcodes"):
+                value = run_seconds(folder)
+                if value is None:
+                    unread.append(folder)
+                    continue
+                seconds += value
+                runs += 1
+            rows.append((seconds, label + bench.name, runs))
+            total += seconds
     print("| Bench | Runs | Core-minutes |")
     print("|---|---|---|")
     for seconds, name, runs in sorted(rows, reverse=True):

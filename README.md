@@ -141,9 +141,9 @@ the typical, slow_cold and fast_hot corners of the locked limits file, with fixe
 row asks for it, and holds each figure to the specification's limit. Only a last line of SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failing row stands in `signoff/pending` with its reason.
 
-Benches that need a trimmed code run through `benches/trimmed.tcl`. It first powers the macro up at the
-production trim condition (27 °C, always-on rail 3.3 V, core rail forced to 1.085 V, test mode) and, from
-60 us on, searches the code by successive approximation from the top bit, with the tester's side of the
+Benches that need a trimmed code run through `benches/trimmed.tcl`. It first starts the macro from its
+operating point at the production trim condition (27 °C, always-on rail 3.3 V, core rail forced to
+1.085 V, test mode) and, from 2 us on, searches the code by successive approximation from the top bit, with the tester's side of the
 search in Icarus under `d_cosim` (`benches/trim_search.sv`): a trial bit stays set only if reset stays
 released, so the search keeps the highest code whose falling trip is at or below the forced rail. The search
 fails if vref moves by more than 1 mV while it runs. The search runs at 27 °C on rails of its own, so its
@@ -155,7 +155,10 @@ where it was searched, as a trimmed part carries one code. Benches share no code
 code. `make test` first runs a known-answer test of the search (`benches/trim_search_tb.sv`, every trip
 code from none to 31).
 
-The trip bench reads each trip where `rst_n` crosses half the core rail on a ramp through a window about the
+The trip, step and power-down benches and the test-mode bench's static trips also start from the
+operating point, with a check that the reference is running, because a power-up from 0 V costs more than
+a third of such a run; the power-up, start-up and whole-circuit benches power the macro up from 0 V. The
+trip bench reads each trip where `rst_n` crosses half the core rail on a ramp through a window about the
 expected trip, 5 mV/us for the trimmed code's falling and rising trips and 20 mV/us for codes 16, 0 and 31;
 a crossing outside its window fails the run. The test-mode bench runs the sequencer from 0 V and compares
 its code with the static trip code, the highest code whose falling trip, read in test mode, lies at or below
