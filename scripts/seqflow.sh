@@ -24,23 +24,48 @@ export TMPDIR=$work/tmp XDG_RUNTIME_DIR=$work/runtime KLAYOUT_HOME=$work/klayout
 start=$SECONDS
 
 # Run the stock flow stage by stage, with its output in flow.log
-# Synthesis takes seconds, but in one CI run Yosys hung in its ABC step until the bench's time-out,
-# so it gets five minutes and a second try.
+# Each stage runs in a session of its own, which is killed whole, Yosys and ABC included, when
+# the stage outlives its limit, when the flow outlives 15 minutes (five less than the bench's
+# limit), or when the bench is stopped. A killed stage fails the bench.
+deadline=$((SECONDS + 900))
+stage_pid=
+kill_stage() {
+  if [[ -n $stage_pid ]]; then
+    kill -TERM -- "-$stage_pid" 2>/dev/null || true
+    sleep 2
+    kill -KILL -- "-$stage_pid" 2>/dev/null || true
+    stage_pid=
+  fi
+}
+trap kill_stage EXIT
+trap 'kill_stage; exit 143' TERM INT HUP
+
 run_stage() {
-  timeout "$2" make --file="$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/seq/config.mk" \
-    WORK_HOME="$work" NUM_CORES=2 "$1" >>flow.log 2>&1
+  local stage=$1 limit=$2 begun=$SECONDS
+  ((limit <= deadline - SECONDS)) || limit=$((deadline - SECONDS))
+  setsid make --file="$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/seq/config.mk" \
+    WORK_HOME="$work" NUM_CORES=2 "$stage" >>flow.log 2>&1 </dev/null &
+  stage_pid=$!
+  while kill -0 "$stage_pid" 2>/dev/null; do
+    if ((SECONDS - begun >= limit)); then
+      echo "seqflow: stage $stage still running after $limit s, killing its process group"
+      kill_stage
+      fail "stage $stage was killed after $limit s, see $work/flow.log"
+    fi
+    sleep 1
+  done
+  if ! wait "$stage_pid"; then
+    stage_pid=
+    fail "stage $stage failed, see $work/flow.log"
+  fi
+  stage_pid=
 }
 for stage in synth floorplan place cts route finish; do
   echo "seqflow: $stage"
-  if [[ $stage == synth ]]; then
-    if ! run_stage synth 300; then
-      echo "seqflow: synthesis failed or hung, running it again"
-      rm -rf "$work/results" "$work/logs" "$work/objects" "$work/reports"
-      run_stage synth 300 || fail "stage synth failed twice, see $work/flow.log"
-    fi
-  else
-    run_stage "$stage" 1800 || fail "stage $stage failed, see $work/flow.log"
-  fi
+  case $stage in
+    synth) run_stage "$stage" 300 ;;
+    *) run_stage "$stage" 600 ;;
+  esac
 done
 echo "seqflow: flow done in $((SECONDS - start)) s"
 

@@ -32,3 +32,7 @@ export FASTROUTE_TCL = $(SEQ_DIR)/fastroute.tcl
 
 # Filler cells only, without the platform's decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# Synthesis
+# Yosys then runs ABC once for each call on a script file (see yosys.sh)
+export YOSYS_EXE = $(SEQ_DIR)/yosys.sh
