@@ -1,0 +1,30 @@
+* Model parameters of the reference and comparator offset
+.include model_path.inc
+
+.control
+set num_threads=1
+
+* vref and the comparator's switching point, at the run's corner and then at the trim condition
+set condition = run
+foreach pass 1 2
+  if $pass = 2
+    set condition = trim
+    option temp=27
+    alterparam supply = 3.3
+    reset
+  end
+  op
+  let vref_v = v(vref)
+  set vref_value = $&vref_v
+  alterparam center = $vref_value
+  reset
+  let low_end = vref_v - 0.03
+  let high_end = vref_v + 0.03
+  dc vtap $&low_end $&high_end 50u
+  let half_rail = v(vdda)[0] / 2
+  meas dc switch_v when v(low)=half_rail cross=1
+  let offset_v = switch_v - $vref_value
+  echo "model: $condition vref $vref_value"
+  echo "model: $condition offset $&offset_v"
+end
+.endc
