@@ -13,7 +13,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MODEL_OUT := build/model
 MODEL_RUN := build/signoff/dibor.sim.model/spec/model/typ
 
-.PHONY: all setup rtl model model-params layout layout-png bench-tests rule-tests whole test crossings mismatch simtime clean
+.PHONY: all setup rtl model model-params layout layout-png bench-tests rule-tests whole seqtb seqflow test crossings mismatch simtime clean
 
 all: rtl
 
@@ -84,6 +84,13 @@ rule-tests:
 whole: setup rtl layout
 	$(SIGNOFF) sim signoff/dibor.toml whole --corner typ --at temp=27
 	grep -h "trimmed: code\|timeline\|errors =" build/signoff/dibor.sim.whole/spec/whole/*/command.log
+
+# Sequencer testbench around the model, and the sequencer's place and route, by hand
+seqtb:
+	tclsh benches/seqtb.tcl
+
+seqflow:
+	bash scripts/seqflow.sh
 
 # Everything that CI runs: signoff on each configuration, whole
 test: setup rtl model layout bench-tests rule-tests
