@@ -72,13 +72,13 @@ the forced rail, and a search can only end at code 0 when no code qualifies. The
 * one at 1.085 V after a reset that cut a search short.
 
 Outside test mode the bench drives every fuse code from 0 to 31 and checks it on ``trim``, once after
-reset and once after the searches, with ``start`` held high for codes 16 to 31, which test mode must
-gate.
+reset and once after the searches. ``start`` is held high for codes 16 to 31, and it must not start a
+search outside test mode.
 
 The reset test counts every strobe from the first reset on at which any output is unknown (X or Z). The
 bench starts with every input unknown. The tester then asserts ``rst_n_tst`` in test mode while the
-clock, ``start`` and the fuse pins are still unknown, checks the outputs every 500 ns for 3 us, and only
-then starts the clock and drives the other inputs. Later it asserts reset 350 ns after a rising edge,
+clock, ``start`` and the fuse pins are still unknown, and checks the outputs every 500 ns for 3 us. It
+then starts the clock, and drives ``start`` and the fuse pins only once the rails are up, 15 us later. Later it asserts reset 350 ns after a rising edge,
 once after a search and once during one, and checks the reset values of the outputs 10 ns later.
 
 The figures below come from the command above on commit acb4e5e, on the RTL with the real-number model
