@@ -13,7 +13,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MODEL_OUT := build/model
 MODEL_RUN := build/signoff/dibor.sim.model/spec/model/typ
 
-.PHONY: all setup rtl model model-params layout layout-png bench-tests rule-tests whole test crossings mismatch simtime clean
+.PHONY: all setup rtl model model-params model-tests model-ramp model-burst layout layout-png bench-tests rule-tests whole test crossings mismatch simtime clean
 
 all: rtl
 
@@ -43,6 +43,45 @@ $(MODEL_OUT)/model_trip.vvp: model/dibor.sv benches/trim_search.sv benches/model
 $(MODEL_OUT)/model_codes.vvp: model/dibor.sv benches/model_codes_tb.sv
 	mkdir -p $(MODEL_OUT)
 	$(IVERILOG) -g2012 -o $@ -s model_codes_tb $^
+
+$(MODEL_OUT)/model_tb.vvp: model/dibor.sv tests/model/model_tb.sv
+	mkdir -p $(MODEL_OUT)
+	$(IVERILOG) -g2012 -o $@ -s model_tb $^
+
+$(MODEL_OUT)/model_ramp.vvp: model/dibor.sv benches/model_ramp_tb.sv
+	mkdir -p $(MODEL_OUT)
+	$(IVERILOG) -g2012 -o $@ -s model_ramp_tb $^
+
+$(MODEL_OUT)/model_burst.vvp: model/dibor.sv benches/model_burst_tb.sv
+	mkdir -p $(MODEL_OUT)
+	$(IVERILOG) -g2012 -o $@ -s model_burst_tb $^
+
+# Records on the model with the typical parameter file and the model's own trim code of that run
+MODEL_CODE = $$(sed -n 's/^model_code = //p' $(MODEL_RUN)/command.log)
+BURST_SEEDS ?= 1 2 3
+
+# 100 ms always-on ramp with the core rail present
+model-ramp: $(MODEL_RUN)/model_params.txt $(MODEL_OUT)/model_ramp.vvp
+	mkdir -p $(MODEL_OUT)/ramp
+	cp $< $(MODEL_OUT)/ramp/model_params.txt
+	code=$(MODEL_CODE); test -n "$$code" || { echo "no model_code in $(MODEL_RUN)/command.log"; exit 1; }; \
+	cd $(MODEL_OUT)/ramp && vvp -n ../model_ramp.vvp +code=$$code | tee ramp.log
+	grep -q "^wrong_states = 0$$" $(MODEL_OUT)/ramp/ramp.log
+
+# A thousand seeded core-rail droops for each seed, with missed and false resets counted
+model-burst: $(MODEL_RUN)/model_params.txt $(MODEL_OUT)/model_burst.vvp
+	mkdir -p $(MODEL_OUT)/burst
+	cp $< $(MODEL_OUT)/burst/model_params.txt
+	code=$(MODEL_CODE); test -n "$$code" || { echo "no model_code in $(MODEL_RUN)/command.log"; exit 1; }; \
+	cd $(MODEL_OUT)/burst && for seed in $(BURST_SEEDS); do \
+	  vvp -n ../model_burst.vvp +code=$$code +seed=$$seed | tee burst_$$seed.log || exit 1; \
+	  grep -q "^missed_resets = 0$$" burst_$$seed.log && grep -q "^false_resets = 0$$" burst_$$seed.log \
+	    && grep -q "^held_resets = 0$$" burst_$$seed.log || exit 1; \
+	done
+
+# Known-answer tests of the model and its step figures, and refused parameter files
+model-tests: model $(MODEL_OUT)/model_tb.vvp
+	tclsh tests/model/check.tcl
 
 # Parameter file of the model from a typical run of the model bench, made if missing
 $(MODEL_RUN)/model_params.txt:
@@ -86,7 +125,7 @@ whole: setup rtl layout
 	grep -h "trimmed: code\|timeline\|errors =" build/signoff/dibor.sim.whole/spec/whole/*/command.log
 
 # Everything that CI runs: signoff on each configuration, whole
-test: setup rtl model layout bench-tests rule-tests
+test: setup rtl model layout bench-tests rule-tests model-tests
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 # Block benches at the crossings, outside CI; results in build/crossings/summary.txt

@@ -46,13 +46,14 @@ proc run_deck {name} {
     write_file $deck "* DIBOR $name\n.include $header\n.include $netlist\n.include $stdcells\n.include [file join $root benches $name.cir]\n.end\n"
     puts "model: running $name"
     set started [clock milliseconds]
-    set status [catch {exec ngspice -b $deck 2>@1} log]
+    # Keep ngspice's messages out of the results, since a warning can land inside an echoed line.
+    set status [catch {exec ngspice -b $deck 2> [file join $dir $name.messages]} log]
     puts "model: $name ran for [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
     write_file [file join $dir $name.log] $log
     if {$status} {
-        fail "$name: ngspice failed, see $name.log"
+        fail "$name: ngspice failed, see $name.log and $name.messages"
     }
-    foreach line [split $log \n] {
+    foreach line [split "$log\n[read_file [file join $dir $name.messages]]" \n] {
         if {[regexp {^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small|failed!} $line]} {
             fail "$name: $line"
         }

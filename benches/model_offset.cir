@@ -5,19 +5,23 @@
 set num_threads=1
 
 * vref and the comparator's switching point, at the run's corner and then at the trim condition
+* A reset restores the temperature of the run's header, so the trim pass sets 27 C after each one.
 set condition = run
 foreach pass 1 2
   if $pass = 2
     set condition = trim
-    option temp=27
     alterparam supply = 3.3
     reset
+    option temp=27
   end
   op
   let vref_v = v(vref)
   set vref_value = $&vref_v
   alterparam center = $vref_value
   reset
+  if $pass = 2
+    option temp=27
+  end
   let low_end = vref_v - 0.03
   let high_end = vref_v + 0.03
   dc vtap $&low_end $&high_end 50u

@@ -6,10 +6,11 @@
 .param center = 0.76
 
 * rails
-* The always-on source is a PWL so the ready levels can be read on ramps; it sits at the supply
-* until 8 us.
+* The always-on source is a PWL so the ready levels can be read on ramps: it sits at the supply
+* until 8 us, drops to 2.3 V, rises at 25 mV/us and, after 10 us at the supply, falls to 0.3 V at
+* 50 mV/us.
 vsa vdda_s 0 dc {supply} pwl(0 {supply} 8u {supply} 12u 2.3 20u 2.3 {20u + (supply - 2.3) / 25k} {supply}
-+ {30u + (supply - 2.3) / 25k} {supply} {30u + (supply - 0.5) / 25k} 0.5)
++ {30u + (supply - 2.3) / 25k} {supply} {30u + (supply - 2.3) / 25k + (supply - 0.3) / 50k} 0.3)
 rvdda vdda_s vdda 1
 cvdda vdda 0 100p
 vsc vddc 0 dc 1.08

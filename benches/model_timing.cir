@@ -13,7 +13,7 @@ reset
 
 * tap steps, then the always-on ramps, on one transient from the operating point
 save v(vtap) v(low) v(rst_req) v(rst_n) v(vdda) v(vddc) v(xready.railgood) v(xready.currentbad) v(xoutbuf.hold)
-tran 1n 140u 0 100n
+tran 1n 150u 0 100n
 let half_rail = v(vdda)[0] / 2
 let half_core = v(vddc)[0] / 2
 

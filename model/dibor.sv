@@ -12,8 +12,8 @@ module dibor #(
 );
 
   // Parameters of the macro, read from PARAMETER_FILE at time 0. Volts and nanoseconds.
-  // A bench may change any of them once `loaded` is set. A change of vref, offset or a ratio
-  // acts at the next move of an input, or at once after the bench triggers `update`.
+  // A bench may change any of them once `loaded` is set, and the change acts at once. Triggering
+  // `update` afterwards is allowed and changes nothing.
   real vref;
   real offset;
   real tap_ratio [32];
@@ -44,7 +44,6 @@ module dibor #(
   initial begin
     read_parameters(PARAMETER_FILE);
     loaded = 1'b1;
-    ->update;
   end
 
   task automatic read_parameters(input string path);
@@ -56,6 +55,7 @@ module dibor #(
     real   value;
     string line;
     string name;
+    string rest;
     bit    seen_tap [32];
     bit    seen_hysteresis [32];
     string scalars [12];
@@ -73,8 +73,9 @@ module dibor #(
       if ($sscanf(line, "%s", name) < 1 || name.substr(0, 0) == "#") continue;
 
       // arrays: name, code, value
+      // Anything after the value makes the line unreadable, which also catches a number with a typo.
       if (name == "tap_ratio" || name == "hysteresis_ratio") begin
-        fields = $sscanf(line, "%s %d %f", name, index, value);
+        fields = $sscanf(line, "%s %d %f %s", name, index, value, rest);
         if (fields != 3 || index < 0 || index > 31 || value <= 0.0)
           $fatal(1, "dibor: %s line %0d unreadable: %s", path, line_number, line);
         if (name == "tap_ratio") begin
@@ -88,7 +89,7 @@ module dibor #(
       end
 
       // scalars: name, value
-      fields = $sscanf(line, "%s %f", name, value);
+      fields = $sscanf(line, "%s %f %s", name, value, rest);
       if (fields != 2) $fatal(1, "dibor: %s line %0d unreadable: %s", path, line_number, line);
       found = -1;
       foreach (scalars[i])
@@ -124,19 +125,11 @@ module dibor #(
   // The selector takes T(k+3) while low is high outside test mode, so the hysteresis raises only
   // the rising trip. Unknown pins make the decision unknown.
   logic low;
-  logic below;
   real  vtap;
+  logic below;
 
-  always @(vddc, trim, tm, low, update) begin
-    if (!loaded) begin
-      below = 1'b1;
-    end else if ((^{trim, tm}) === 1'bx) begin
-      below = 1'bx;
-    end else begin
-      vtap  = vddc * ((low === 1'b1 && !tm) ? hysteresis_ratio[trim] : tap_ratio[trim]);
-      below = vtap < vref + offset;
-    end
-  end
+  assign vtap  = vddc * ((low === 1'b1 && tm !== 1'b1) ? hysteresis_ratio[trim] : tap_ratio[trim]);
+  assign below = !loaded ? 1'b1 : (^{trim, tm}) === 1'bx ? 1'bx : vtap < vref + offset;
 
   dibor_delay #(.START(1'b1)) comparator (
       .d(below), .rise_delay(comp_fall_delay), .fall_delay(comp_rise_delay), .q(low)
