@@ -4,13 +4,13 @@
 * resistance, and low carries the tap selector's input inverter.
 .param supply = {vdd}
 .param center = 0.76
+.param start = {vdd}
+.param finish = {vdd}
 
 * rails
-* The always-on source is a PWL so the ready levels can be read on ramps: it sits at the supply
-* until 8 us, drops to 2.3 V, rises at 25 mV/us and, after 10 us at the supply, falls to 0.3 V at
-* 50 mV/us.
-vsa vdda_s 0 dc {supply} pwl(0 {supply} 8u {supply} 12u 2.3 20u 2.3 {20u + (supply - 2.3) / 25k} {supply}
-+ {30u + (supply - 2.3) / 25k} {supply} {30u + (supply - 2.3) / 25k + (supply - 0.3) / 50k} 0.3)
+* The always-on rail can step from start to finish at 2 us, so a run from below the ready block's
+* rail level can time its release.
+vsa vdda_s 0 dc {supply} pwl(0 {start} 2u {start} 3u {finish})
 rvdda vdda_s vdda 1
 cvdda vdda 0 100p
 vsc vddc 0 dc 1.08
@@ -22,9 +22,9 @@ xiout vdda 0 vzt iref iout
 xbias vdda 0 iref itail i2 iok bias
 
 * comparator on a tap source
-vtap tapsource 0 dc {center + 0.1} pwl(0 {center + 0.1} 1u {center + 0.1} 1.001u {center - 0.03}
-+ 2u {center - 0.03} 2.001u {center - 0.1} 3u {center - 0.1} 3.001u {center + 0.03} 4u {center + 0.03}
-+ 4.001u {center + 0.1})
+vtap tapsource 0 dc {center + 0.1} pwl(0 {center + 0.1} 0.3u {center + 0.1} 0.301u {center - 0.03}
++ 0.8u {center - 0.03} 0.801u {center - 0.1} 1.3u {center - 0.1} 1.301u {center + 0.03} 1.8u {center + 0.03}
++ 1.801u {center + 0.1})
 rtap tapsource vtap 25k
 xcomp vdda 0 vtap vref itail i2 low comp
 
