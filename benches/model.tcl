@@ -40,10 +40,12 @@ proc write_file {path text} {
 }
 
 # Run one block deck around a bench body; return its log
+# The trim condition's pass runs only in the full bench.
 proc run_deck {name} {
-    global root dir header netlist stdcells
+    global root dir header netlist stdcells full
     set deck [file join $dir $name.sp]
-    write_file $deck "* DIBOR $name\n.include $header\n.include $netlist\n.include $stdcells\n.include [file join $root benches $name.cir]\n.end\n"
+    set passes [expr {$full ? 2 : 1}]
+    write_file $deck "* DIBOR $name\n.include $header\n.include $netlist\n.include $stdcells\n.param passes = $passes\n.include [file join $root benches $name.cir]\n.end\n"
     puts "model: running $name"
     set started [clock milliseconds]
     # Keep ngspice's messages out of the results, since a warning can land inside an echoed line.
@@ -151,8 +153,10 @@ foreach deck {model_taps model_offset model_timing} {
     collect [run_deck $deck]
 }
 write_parameters [file join $dir model_params.txt] run $condition
-write_parameters [file join $dir model_params_trim.txt] trim \
-    "trim condition of corner $env(SIGNOFF_CORNER): 27 C, always-on rail 3.3 V; delays and ready levels of $condition"
+if {$full} {
+    write_parameters [file join $dir model_params_trim.txt] trim \
+        "trim condition of corner $env(SIGNOFF_CORNER): 27 C, always-on rail 3.3 V; delays and ready levels of $condition"
+}
 
 # trips of every code
 set codes [run_model model_codes]

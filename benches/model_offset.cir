@@ -1,4 +1,5 @@
 * Model parameters of the reference and comparator offset
+* The runner sets passes to 1 for the run's corner alone, or to 2 for the trim condition as well.
 .include model_path.inc
 
 .control
@@ -6,8 +7,13 @@ set num_threads=1
 
 * vref and the comparator's switching point, at the run's corner and then at the trim condition
 * A reset restores the temperature of the run's header, so the trim pass sets 27 C after each one.
+let pass_count = @vpasses[dc]
+set pass_limit = $&pass_count
 set condition = run
 foreach pass 1 2
+  if $pass > $pass_limit
+    break
+  end
   if $pass = 2
     set condition = trim
     alterparam supply = 3.3

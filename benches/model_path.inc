@@ -6,6 +6,7 @@
 .param center = 0.76
 .param start = {vdd}
 .param finish = {vdd}
+vpasses passes 0 dc {passes}
 
 * rails
 * The always-on rail can step from start to finish at 2 us, so a run from below the ready block's

@@ -1,7 +1,9 @@
 * Model parameters of the string and tap selector
+* The runner sets passes to 1 for the run's corner alone, or to 2 for the trim condition as well.
 * A DC sweep of codeset steps the selector's code inputs through every code at the always-on
 * level, with low off for the falling-trip tap T(k) and on for the rising-trip tap T(k+3).
 .param supply = {vdd}
+vpasses passes 0 dc {passes}
 vsa vdda 0 dc {supply}
 vsc vddc 0 dc 1.08
 vcodeset codeset 0 dc 0
@@ -23,8 +25,13 @@ xtapsel vdda 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18
 set num_threads=1
 
 * tap ratios of every code at the run's corner, then at the trim condition
+let pass_count = @vpasses[dc]
+set pass_limit = $&pass_count
 set condition = run
 foreach pass 1 2
+  if $pass > $pass_limit
+    break
+  end
   if $pass = 2
     set condition = trim
     option temp=27
