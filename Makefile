@@ -9,11 +9,15 @@ CORE_CELLS := vref amp iout bias
 CORE_GDS := $(CORE_CELLS:%=build/gds/%.gds)
 RTL_OUT := build/rtl
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RUN ?= build/signoff/dibor
+CORE_RUN ?= $(RUN)_core
+WAVES ?=
+PLOT_VENV := build/venv-datasheet
 
 MODEL_OUT := build/model
 MODEL_RUN := build/signoff/dibor.sim.model/spec/model/typ
 
-.PHONY: all setup rtl model model-params layout layout-png bench-tests rule-tests whole seqtb seqflow test crossings mismatch simtime clean
+.PHONY: all setup rtl model model-params model-tests model-ramp model-burst layout layout-png bench-tests rule-tests whole seqtb seqflow test crossings mismatch simtime datasheet clean
 
 all: rtl
 
@@ -43,6 +47,45 @@ $(MODEL_OUT)/model_trip.vvp: model/dibor.sv benches/trim_search.sv benches/model
 $(MODEL_OUT)/model_codes.vvp: model/dibor.sv benches/model_codes_tb.sv
 	mkdir -p $(MODEL_OUT)
 	$(IVERILOG) -g2012 -o $@ -s model_codes_tb $^
+
+$(MODEL_OUT)/model_tb.vvp: model/dibor.sv tests/model/model_tb.sv
+	mkdir -p $(MODEL_OUT)
+	$(IVERILOG) -g2012 -o $@ -s model_tb $^
+
+$(MODEL_OUT)/model_ramp.vvp: model/dibor.sv benches/model_ramp_tb.sv
+	mkdir -p $(MODEL_OUT)
+	$(IVERILOG) -g2012 -o $@ -s model_ramp_tb $^
+
+$(MODEL_OUT)/model_burst.vvp: model/dibor.sv benches/model_burst_tb.sv
+	mkdir -p $(MODEL_OUT)
+	$(IVERILOG) -g2012 -o $@ -s model_burst_tb $^
+
+# Records on the model with the typical parameter file and the model's own trim code of that run
+MODEL_CODE = $$(sed -n 's/^model_code = //p' $(MODEL_RUN)/command.log)
+BURST_SEEDS ?= 1 2 3
+
+# 100 ms always-on ramp with the core rail present
+model-ramp: $(MODEL_RUN)/model_params.txt $(MODEL_OUT)/model_ramp.vvp
+	mkdir -p $(MODEL_OUT)/ramp
+	cp $< $(MODEL_OUT)/ramp/model_params.txt
+	code=$(MODEL_CODE); test -n "$$code" || { echo "no model_code in $(MODEL_RUN)/command.log"; exit 1; }; \
+	cd $(MODEL_OUT)/ramp && vvp -n ../model_ramp.vvp +code=$$code | tee ramp.log
+	grep -q "^wrong_states = 0$$" $(MODEL_OUT)/ramp/ramp.log
+
+# A thousand seeded core-rail droops for each seed, with missed and false resets counted
+model-burst: $(MODEL_RUN)/model_params.txt $(MODEL_OUT)/model_burst.vvp
+	mkdir -p $(MODEL_OUT)/burst
+	cp $< $(MODEL_OUT)/burst/model_params.txt
+	code=$(MODEL_CODE); test -n "$$code" || { echo "no model_code in $(MODEL_RUN)/command.log"; exit 1; }; \
+	cd $(MODEL_OUT)/burst && for seed in $(BURST_SEEDS); do \
+	  vvp -n ../model_burst.vvp +code=$$code +seed=$$seed | tee burst_$$seed.log || exit 1; \
+	  grep -q "^missed_resets = 0$$" burst_$$seed.log && grep -q "^false_resets = 0$$" burst_$$seed.log \
+	    && grep -q "^held_resets = 0$$" burst_$$seed.log || exit 1; \
+	done
+
+# Known-answer tests of the model and its step figures, and refused parameter files
+model-tests: model $(MODEL_OUT)/model_tb.vvp
+	tclsh tests/model/check.tcl
 
 # Parameter file of the model from a typical run of the model bench, made if missing
 $(MODEL_RUN)/model_params.txt:
@@ -93,7 +136,7 @@ seqflow:
 	bash scripts/seqflow.sh
 
 # Everything that CI runs: signoff on each configuration, whole
-test: setup rtl model layout bench-tests rule-tests
+test: setup rtl model layout bench-tests rule-tests model-tests
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 # Block benches at the crossings, outside CI; results in build/crossings/summary.txt
@@ -109,6 +152,18 @@ mismatch: setup rtl
 simtime:
 	python3 scripts/simtime.py build/signoff/dibor
 	python3 scripts/simtime.py build/signoff/dibor_core
+
+# Datasheet table and curves from a finished signoff run; matplotlib goes into a venv under build/
+# WAVES can name other run folders (signoff sim) that hold the step and power-up waveforms.
+datasheet: $(PLOT_VENV)/installed
+	$(PLOT_VENV)/bin/python tests/datasheet/check.py
+	$(PLOT_VENV)/bin/python scripts/datasheet.py $(RUN) --core-run $(CORE_RUN) $(WAVES:%=--waves %) \
+		$(if $(RUN_LABEL),--label "$(RUN_LABEL)") $(if $(CORE_RUN_LABEL),--core-label "$(CORE_RUN_LABEL)")
+
+$(PLOT_VENV)/installed:
+	python3 -m venv $(PLOT_VENV)
+	$(PLOT_VENV)/bin/pip install --quiet matplotlib==3.10.9
+	touch $@
 
 clean:
 	rm -rf build
