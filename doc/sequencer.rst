@@ -81,7 +81,7 @@ clock, ``start`` and the fuse pins are still unknown, and checks the outputs eve
 then starts the clock, and drives ``start`` and the fuse pins only once the rails are up, 15 us later. Later it asserts reset 350 ns after a rising edge,
 once after a search and once during one, and checks the reset values of the outputs 10 ns later.
 
-The figures below come from the command above on commit acb4e5e, on the RTL with the real-number model
+The figures below come from the command above on commit 7eb8376, on the RTL with the real-number model
 and not from transistors. The run took 1 s.
 
 .. list-table::
