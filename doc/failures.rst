@@ -503,3 +503,12 @@ Synthesis hung in the CI runs
    bench, so the cause was not found. The bench is left out of ``signoff/dibor.toml`` and its rows stay
    open with the figures of the hand runs.
 
+ABC hang avoided
+   The trigger was still not found. The hang did not come back in 24 synthesis runs next to four busy
+   loops, with standard input closed, under an outer make with and without jobs, or with Yosys's reads
+   from ABC delayed. Yosys now reaches ABC through a wrapper script, so it runs one ABC process per call on
+   a script file instead of the interactive ``yosys-abc -s``, and no ABC call can wait on Yosys. The
+   netlist and every figure are unchanged. Each flow stage runs in its own process group, which is killed
+   whole at its limit, and that fails the bench. The flow then passed under ``signoff run`` next to other
+   simulations and four busy loops, and the bench is back in ``signoff/dibor.toml``.
+

@@ -195,10 +195,13 @@ stage or a missing figure makes it exit non-zero. LVS of the sequencer is left o
 `make lvs` fails as installed: for this platform it compares nothing and writes only "LVS not supported on
 this platform".
 
-The figures below come from `signoff sim signoff/dibor.toml seqflow --corner typ -j 2` with the bench in the
-configuration, which took 2 min 28 s. In both clean-clone CI runs with that bench, Yosys hung in the flow's
-ABC step, so the bench is left out of `signoff/dibor.toml` and its rows stay open in `signoff/pending`; you
-run the flow by hand with `bash scripts/seqflow.sh`.
+Yosys reaches ABC through `flow/seq/yosys.sh` and `flow/seq/abc.sh`, so it runs one ABC process per call
+on a script file instead of its interactive `yosys-abc -s`. In two clean-clone CI runs the interactive
+process hung, with Yosys and ABC each waiting on the other's pipe. Each flow stage runs in a process group
+of its own, which is killed whole at the stage's limit and fails the bench. The figures below come from
+`bash scripts/seqflow.sh` on an idle machine (160 s) and agree with a `signoff run` of the bench next to
+other simulations and four busy loops (267 s). The sequencer's self-checking bench, its reset test and its
+planted fault are described in `doc/sequencer.rst`.
 
 | Figure | Limit | Value | Unit |
 |---|---|---|---|
