@@ -22,6 +22,10 @@ foreach pass 1 2
   end
   op
   let vref_v = v(vref)
+  if vref_v < 0.5
+    echo "model: vref is $&vref_v V at the operating point, so the reference did not start"
+    quit 1
+  end
   set vref_value = $&vref_v
   alterparam center = $vref_value
   reset
