@@ -147,6 +147,11 @@ which leaves it in ``build/signoff/dibor.sim.model/spec/model/typ/``. ``make mod
 to ``model/params_typ.txt`` with two lines that name the run, and runs the bench first if the file is
 missing. Use ``--corner slow_cold`` or ``--corner fast_hot`` for the other corners.
 
+The block decks start from operating points. At each of the three corners, at -40, 27 and 85 °C,
+vref at the operating point of the offset deck matched vref at the end of a 100 us transient from it
+within 1 uV, and the deck fails when the operating point leaves the reference off (vref below
+0.5 V). The three decks take about 25 s at a corner.
+
 Running the model
 -----------------
 
@@ -200,7 +205,7 @@ the least and largest step of the model's falling trip between adjacent codes.
    * - ``model.model_trip_v``
      - 
      - 1.08045
-     - 1.0767
+     - 1.07673
      - 1.06581
    * - ``model.transistor_trip_v``
      - 
@@ -220,12 +225,15 @@ the least and largest step of the model's falling trip between adjacent codes.
 
 The model figures come from the model with parameters from the block runs, and the transistor figures
 from the whole circuit with the drawn core extracted and the other blocks on the schematic. They were
-made by ``signoff sim signoff/dibor.toml model --corner CORNER`` for each corner.
+made by ``signoff sim signoff/dibor.toml model --corner CORNER`` for each corner at commit 5acc141, and
+the step figures by ``signoff sim signoff/dibor.toml modelcodes --corner CORNER`` at commit 19fdab8.
+Both trips are read on the same 5 mV/us fall, so each includes the same few tenths of a millivolt
+from the response delay.
 
 The 24 mV bound on the largest step follows from the specification's trimmed trip of 1.08 V ± 30 mV.
-The trim leaves a part with its falling trip up to one step below 1.085 V, and the plan's drift budget
-on the rail is 10.8 mV (vref, offset and supply, 3.6 mV each), so a step above 24 mV could leave a
-trimmed part below 1.05 V. The least step must not be negative, because the successive-approximation
+The trim leaves a part with its falling trip up to one step below 1.085 V, and the drift budget of
+the trimmed trip on the rail is 10.8 mV (vref, offset and supply, 3.6 mV each), so a step above 24 mV
+could leave a trimmed part below 1.05 V. The least step must not be negative, because the successive-approximation
 search keeps a trial bit only while the trip rises with the code. The planted fault
 ``string_piece_length`` makes both pieces of the string step between t12 and t13 ten times too long.
 
@@ -261,7 +269,7 @@ short droops of the transistors, whose comparator needs longer at small overdriv
      - Result
    * - ``make model-ramp``
      - 
-     - released at 82.70 ms with the always-on rail at 2.7292 V, 8.21 ms before it reached 3.0 V; 0 wrong
+     - released at 82.50 ms with the always-on rail at 2.7226 V, 8.41 ms before it reached 3.0 V; 0 wrong
        states in 1,010,000 samples
    * - ``make model-burst``
      - 1
@@ -273,10 +281,11 @@ short droops of the transistors, whose comparator needs longer at small overdriv
      - 3
      - 606 of 1000 droops must assert; 606 resets, 0 missed, 0 false, 0 held
 
-Both records used the parameter file of the typical run at commit 2bcddd4 and code 16. The ramp took
-98 s in Icarus and each seed of the burst about 1 s. A check of the burst rule against a copy of the
-model whose comparator waited three times its delay counted 9 missed resets for seed 1, so the count
-does catch a model that strays from its equations.
+Both records used the parameter file of the typical run at commit 5acc141 (``model/params_typ.txt``
+holds the same values) and code 16, the model's own trim code of that run. The ramp took 2 s in
+Icarus and each seed of the burst under 1 s. A copy of the model whose comparator waited three times
+its delay counted 9 missed resets for seed 1, so the burst count does catch a model that strays from
+its equations.
 
 What the model leaves out
 -------------------------
