@@ -5,7 +5,8 @@ Usage: python3 scripts/simtime.py [build/signoff/dibor]
 
 The fault runs under faults/NAME/run are summed with the rest, each bench on a row of its own.
 
-A command bench's runner logs "ran for S s" for each ngspice run, and those seconds are summed. A deck
+A command bench's runner (the trimmed runner and the model bench) logs "ran for S s" for each ngspice
+run, and those seconds are summed. A deck
 bench, run by signoff itself, is timed from its deck's write to its log's last write, and a command that
 writes no deck (the rule script) counts as no simulation. Time that a run
 spends waiting for the trim code of its die is not simulation and is not counted. A run folder with
@@ -16,7 +17,7 @@ import re
 import sys
 from pathlib import Path
 
-RAN_FOR = re.compile(r"^trimmed: \S+ ran for ([0-9.]+) s$", re.M)
+RAN_FOR = re.compile(r"^(?:trimmed|model): \S+ ran for ([0-9.]+) s$", re.M)
 
 
 def run_seconds(folder):

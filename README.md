@@ -24,11 +24,12 @@ comparator.
 ## Results
 
 The tables are the specification tables of the CI run of 25 December 2026 on a clean clone of commit
-282c57a (`make test`, which runs `signoff run` on `signoff/dibor.toml` and then on
+19151e4 (`make test`, which runs `signoff run` on `signoff/dibor.toml` and then on
 `signoff/dibor_core.toml`), whose circuits, layouts, benches and configuration are unchanged since. The drawn
 core (vref, amp, iout and bias) is simulated from its extraction in every bench, and the other blocks from
 their schematics with estimated wire loads, so signoff calls every figure of the macro "on the schematic";
-none comes from the model, which is not built yet. The Where column names the corner and point of the worst
+the model's row compares the model with those transistors, and the sequencer's rows come from Icarus and the
+stock flow. The Where column names the corner and point of the worst
 figure. A row that was not measured at every point has an empty figure; `signoff/pending` gives its reason
 and the figures of the points that ran. Every row that is not met stands there too. The macro's
 configuration ended at SIGNOFF OPEN and the drawn core's at SIGNOFF PASS.
@@ -37,15 +38,15 @@ configuration ended at SIGNOFF OPEN and the drawn core's at SIGNOFF PASS.
 |---|---|---|---|---|---|---|---|
 | whole circuit: power-up hold, release, droop assert, recovery release; wrong reset states counted | at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
 | whole circuit as above, at every corner and both temperature ends | at most 0 | 0 |  | typ temp=-40 | 0 | 0 | met on the schematic |
-| falling trip of the core rail with the trimmed code | at least 1.05, at most 1.11 | 1.0652 | V | fast_hot temp=85 | 1.0652 | 1.08 | met on the schematic |
+| falling trip of the core rail with the trimmed code | at least 1.05, at most 1.11 | 1.0652 | V | fast_hot temp=85 | 1.0652 | 1.0799 | met on the schematic |
 | falling trip with the trimmed code, mismatch samples | at least 1.05, at most 1.11 | 1.063 | V | typ temp=85 sample 16 | 1.063 | 1.0837 | met on the schematic |
-| falling trip at the mid code (16) less 1.08 V, before trim; reported, gates nothing | no limit | -3.824 | mV | typ temp=-40 | -73.406 | 59.139 | measured on the schematic (stretch) |
-| the lesser of 1.08 V less the code-0 falling trip and the code-31 falling trip less 1.08 V, at the run's temperature and supply | at least 0 | 69.924 | mV | fast_hot temp=85 | 69.924 | 148.64 | met on the schematic |
-| trim range margin, mismatch samples | at least 0 | 113.86 | mV | typ temp=85 sample 14 | 113.86 | 160.47 | met on the schematic |
-| rising less falling trip of the core rail, trimmed code, normal mode | at least 20, at most 40 | 32.389 | mV | slow_cold temp=27 | 29.659 | 32.389 | met on the schematic |
-| hysteresis, mismatch samples | at least 20, at most 40 | 33.764 | mV | typ temp=27 sample 13 | 29.897 | 33.764 | met on the schematic |
-| from the start of a 1.20 to 1.00 V core-rail step with a 10 ns edge to reset asserted | at most 100 | 29.67 | ns | slow_cold temp=85 | 23.28 | 29.67 | met on the schematic |
-| stretch: the same response within 50 ns | at most 50 | 29.67 | ns | slow_cold temp=85 | 23.28 | 29.67 | met on the schematic (stretch) |
+| falling trip at the mid code (16) less 1.08 V, before trim; reported, gates nothing | no limit | -3.829 | mV | typ temp=-40 | -73.414 | 59.134 | measured on the schematic (stretch) |
+| the lesser of 1.08 V less the code-0 falling trip and the code-31 falling trip less 1.08 V, at the run's temperature and supply | at least 0 | 69.934 | mV | fast_hot temp=85 | 69.934 | 148.67 | met on the schematic |
+| trim range margin, mismatch samples | at least 0 | 113.89 | mV | typ temp=85 sample 14 | 113.89 | 160.46 | met on the schematic |
+| rising less falling trip of the core rail, trimmed code, normal mode | at least 20, at most 40 | 32.479 | mV | slow_cold temp=27 | 29.69 | 32.479 | met on the schematic |
+| hysteresis, mismatch samples | at least 20, at most 40 | 33.794 | mV | typ temp=27 sample 13 | 30.022 | 33.794 | met on the schematic |
+| from the start of a 1.20 to 1.00 V core-rail step with a 10 ns edge to reset asserted | at most 100 | 29.682 | ns | slow_cold temp=85 | 22.66 | 29.682 | met on the schematic |
+| stretch: the same response within 50 ns | at most 50 | 29.682 | ns | slow_cold temp=85 | 22.66 | 29.682 | met on the schematic (stretch) |
 | highest reset-output level over the core rail before the final release, while the core rail is above 0.4 V | at most 0.3 | 0.035164 |  | fast_hot temp=-40 tramp=0.001 | 3.5741e-06 | 0.035164 | met on the schematic |
 | final release less the time the always-on rail reaches 3.0 V | at most 20 | 5.6099 | us | slow_cold temp=85 tramp=1e-05 | -124.54 | 5.6099 | met on the schematic |
 | largest deviation of the comparator bias current from its 27 C value over -40 to 85 C | at most 5 | 4.5138 | % | slow_cold vdd=3.6 | 3.847 | 4.5138 | met on the schematic |
@@ -53,14 +54,14 @@ configuration ended at SIGNOFF OPEN and the drawn core's at SIGNOFF PASS.
 | code shifted out by the sequencer in d_cosim against the static trip code, core rail forced to 1.085 V | at most 1 | 1 | steps | fast_hot | 0 | 1 | met on the schematic |
 | least phase margin over every feedback loop of the design | at least 60 | 67.33 | deg | slow_cold temp=-40 | 67.33 | 68.239 | met on the schematic |
 | from a 1 us always-on edge, all nodes at 0 V, to the comparator bias current within 5% of its final value | at most 20 | 17.834 | us | slow_cold temp=-40 | 13.745 | 17.834 | met on the schematic |
-| real-number model's falling trip against the transistors', same corner, parameters from block runs | at most 5 |  | mV |  |  |  | not measured |
-| self-checking bench of the sequencer around the model | at most 0 |  |  |  |  |  | not measured |
-| outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| violations after detailed routing in the kit's stock flow | at most 0 |  |  |  |  |  | not measured |
-| worst setup slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst setup slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| real-number model's falling trip against the transistors', same corner, parameters from block runs | at most 5 | 0.589 | mV | fast_hot | 0.455 | 0.589 | met on the schematic |
+| self-checking bench of the sequencer around the model | at most 0 | 0 |  | typ | 0 | 0 | met |
+| outputs unknown after reset in Icarus | at most 0 | 0 |  | typ | 0 | 0 | met |
+| violations after detailed routing in the kit's stock flow | at most 0 | 0 |  | typ | 0 | 0 | met |
+| worst setup slack at the slow corner, 5% derate | at least 0 | 5.108 | ns | typ | 5.108 | 5.108 | met |
+| worst hold slack at the slow corner, 5% derate | at least 0 | 0.295 | ns | typ | 0.295 | 0.295 | met |
+| worst setup slack at the fast corner, 5% derate | at least 0 | 5.627 | ns | typ | 5.627 | 5.627 | met |
+| worst hold slack at the fast corner, 5% derate | at least 0 | 0.125 | ns | typ | 0.125 | 0.125 | met |
 | always-on rail at the first release of reset during the 10 us and 1 ms ramps | at least 2.5 | 2.5515 | V | fast_hot temp=85 tramp=0.001 | 2.5515 | 3.5998 | met on the schematic |
 | always-on rail at the first release of reset during the 1 ms ramp; on the 10 us ramp the release comes after the ramp ends, so only this ramp is bounded from above | at least 2.5, at most 2.95 | 2.5515 | V | fast_hot temp=85 tramp=0.001 | 2.5515 | 2.8896 | met on the schematic |
 | rst_req edge to rst_n at half of a 0.6 V core rail, one sg13g2_buf_4 input and 100 fF | at most 10 | 0.37704 | ns | slow_cold | 0.34867 | 0.37704 | met on the schematic |
@@ -73,9 +74,11 @@ configuration ended at SIGNOFF OPEN and the drawn core's at SIGNOFF PASS.
 | comparator delay, vtap stepping 30 mV above vref from 100 mV below | at most 45 | 17.751 | ns | slow_cold temp=85 | 15.528 | 17.751 | met on the schematic |
 | vtap within 1 mV of its final value after a 1.20 to 1.00 V core-rail step with a 10 ns edge, code 16 | at most 5 | 19.366 | ns | slow_cold | 8.156 | 19.366 | missed on the schematic |
 | largest move of vref while the always-on rail steps from 3.6 to 3.0 V in 100 ns and back after 2 us, core rail at 1.12 V | at most 2 | 6.7838 | mV | fast_hot temp=85 | 3.5062 | 6.7838 | missed on the schematic |
-| highest reset-output level over the core rail while the core rail is above 0.4 V and the always-on rail below 2.5 V, 10 us fall to 0 V and a 2 us dip to 0 V | at most 0.3 | 0.0064254 |  | slow_cold event=3 temp=-40 | 5.821e-06 | 0.0064254 | met on the schematic |
-| the same during a 1 ms fall of the always-on rail to 0 V | at most 0.3 | 7.2161e-06 |  | fast_hot event=2 temp=85 | 1.4425e-07 | 7.2161e-06 | met on the schematic |
-| vref at the first release after a 2 us dip of the always-on rail less its final value, referred to the core rail | at most 5 | 65.048 | mV | fast_hot event=3 temp=-40 | 23.78 | 65.048 | missed on the schematic |
+| highest reset-output level over the core rail while the core rail is above 0.4 V and the always-on rail below 2.5 V, 10 us fall to 0 V and a 2 us dip to 0 V | at most 0.3 | 0.006432 |  | slow_cold event=3 temp=-40 | 5.8526e-06 | 0.006432 | met on the schematic |
+| the same during a 1 ms fall of the always-on rail to 0 V | at most 0.3 | 7.2161e-06 |  | fast_hot event=2 temp=85 | 1.4426e-07 | 7.2161e-06 | met on the schematic |
+| vref at the first release after a 2 us dip of the always-on rail less its final value, referred to the core rail | at most 5 | 65.053 | mV | fast_hot event=3 temp=-40 | 23.763 | 65.053 | missed on the schematic |
+| largest rise of the model's falling trip from one code to the next at the run's corner; the trim leaves a part up to one step below 1.085 V, so a step above 24 mV takes it below 1.05 V once the 10.8 mV drift budget of the trimmed trip (vref, offset and supply, 3.6 mV each on the rail) is spent | at most 24 | 10.483 | mV | slow_cold | 9.614 | 10.483 | met on the schematic |
+| least rise of the model's falling trip from one code to the next at the run's corner; a fall would break the successive-approximation trim, which keeps a trial bit only while the trip rises with the code | at least 0 | 9.4414 | mV | fast_hot | 9.4414 | 10.341 | met on the schematic |
 
 The drawn core alone, extracted (`signoff/dibor_core.toml`, DRC and LVS clean for the four cells, the
 layout fault caught by LVS):
@@ -88,28 +91,33 @@ layout fault caught by LVS):
 | spaces beside wide lines on Metal1 to Metal5 and TopMetal2 below the kit's wide-line limits, own measurement | at most 0 | 0 |  | typ | 0 | 0 | met |
 | least space beside a wide line less its limit, within 2 um | at least 0 | 0.21 | um | typ | 0.21 | 0.21 | met |
 
-The CI run took 27 min 19 s of wall time on 8 cores, against the 25-minute limit, and its simulations
-ran for 175.8 core-minutes, against the 150-minute limit and the 60 aimed at (`make simtime`, which sums
-the bench runner's ngspice times and the decks' file times; time that a run spends waiting for its die's
-trim code is not counted). Both stay open in `signoff/pending`. Four transients stopped with "timestep too
-small" and went through in the runner's reruns (three in the first, one in the second). The sum varies from run to run with the load of the
-machine: an earlier clean-clone run of the same benches (commit 791b12c) summed 147.5 core-minutes for the
-macro, 89.4 of them in the trip bench against 108.0 here. A later clean-clone run of 3069a6f, which
-changes only the code of the layout script (the GDS is the same) and the documents, gave the same tables
-in 24 min 58 s and 160.2 core-minutes (97.4 of them in the trip bench).
+The CI run took 21 min 57 s of wall time on 8 cores, within the 25-minute limit, and its simulations,
+the planted faults' reruns included, ran for 141.1 core-minutes, within the 150-minute limit but above the
+60 aimed at (`make simtime`, which sums the bench runner's and the model bench's ngspice times and the
+decks' file times; time that a run spends waiting for its die's trim code is not counted). The sequencer's
+place and route is not a simulation and is not in the sum: it took 181 s on two cores in that run. Four
+transients stopped with "timestep too small" and went through in the runner's first rerun. The sum varies
+by about a tenth from run to run with the load of the machine, so the margin to 150 is thin. Most of the
+cut from the 160 to 176 core-minutes of the earlier runs came from starting the trip, trim-search, step,
+power-down and static-trip runs from the operating point (see the design failures).
 
 | Bench | Runs | Core-minutes |
 |---|---|---|
-| trip | 69 | 108.0 |
-| powerdown | 18 | 18.1 |
-| whole | 10 | 14.9 |
-| powerup | 12 | 10.3 |
-| step | 9 | 8.5 |
-| testmode | 3 | 7.2 |
-| ready_slow, startup, loops, ready, burst, tapsettle, iq, ibias, compdelay, lshift, outdelay | 75 | 8.0 |
-| ibias of the drawn core | 9 | 0.8 |
+| trip | 69 | 78.2 |
+| whole | 10 | 14.8 |
+| powerdown | 18 | 11.9 |
+| powerup | 12 | 8.9 |
+| testmode | 3 | 6.0 |
+| series_gate_grounded fault, powerdown | 12 | 4.0 |
+| model | 3 | 3.6 |
+| step | 9 | 3.3 |
+| ready_slow | 23 | 2.1 |
+| startup, loops, burst, modelcodes, ready, tapsettle, iq, ibias, compdelay, lshift, outdelay | 55 | 6.5 |
+| string_piece_length fault, modelcodes | 3 | 0.9 |
+| seqtb and the trial_bit_sense fault (Icarus, about a second each) | 2 | 0.0 |
+| ibias of the drawn core | 9 | 0.9 |
 | rules of the drawn core | 3 | 0.0 |
-| all | 208 | 175.8 |
+| all | 231 | 141.1 |
 
 ## Set-up and use
 
@@ -119,7 +127,7 @@ On a fresh machine with the kit under `$PDK_ROOT`, ngspice with XSPICE and Icaru
 | Command | What it does |
 |---|---|
 | `make whole` | Builds the sequencer, draws the core and runs the whole-circuit bench at the typical corner, 27 °C, then prints the reset timeline |
-| `make test` | Draws the core, runs the known-answer tests of the trim search and the rule script, then `signoff run` on each configuration in `signoff/`, as CI does |
+| `make test` | Draws the core, runs the known-answer tests of the trim search, the rule script and the model, then `signoff run` on each configuration in `signoff/`, as CI does |
 
 CI runs `.ci/run`, which calls `make test` and prints the open items of `signoff/pending`.
 
@@ -211,13 +219,46 @@ planted fault are described in `doc/sequencer.rst`.
 | `setup_slack_fast_ns` | at least 0 | 5.627 | ns |
 | `hold_slack_fast_ns` | at least 0 | 0.125 | ns |
 
-Two longer runs and the time sum are make targets outside CI; the runs' results are in `doc/`:
+## Model
+
+`model/dibor.sv` is a timed real-number SystemVerilog model of the macro with its ports, the rails as
+`real`. Its falling trip is vref plus the comparator's offset over the tap ratio of the selected code,
+hysteresis moves only the rising trip and is off in test mode, and reset follows the comparator, request
+gate and output-stage delays and the ready block's levels and delay. Every parameter comes from a
+parameter file. The `model` bench simulates the blocks at the run's corner through the run's netlist,
+writes that file, trims the model in Icarus with the benches' own search, trims the transistors the same
+way, and prints the difference of the two falling trips at 5 mV/us as `trip_error_mv`. The `modelcodes`
+bench makes the same block runs without the trims and prints the least and largest step of the model's
+falling trip from one code to the next, which two own rows bound; the planted fault `string_piece_length`
+lengthens one piece of the string tenfold and is caught there. `doc/model.rst` is the model's user guide,
+with the long records made on it.
+
+The sequencer's self-checking bench `seqtb` runs `rtl/dibor_seq.sv` around the model in Icarus: 23 searches
+over seeded offsets of the model's comparator and forced rails, the fuse code on the trim pins outside test
+mode, and every output compared with a reference on every tester cycle, from an unknown power-on state
+through reset. The planted fault `trial_bit_sense` swaps the sense of the trip in the sequencer's decision
+and is caught by that bench. `doc/sequencer.rst` gives its cases and figures.
+
+## Datasheet
+
+`doc/datasheet.rst` is the user guide for the chip team. `make datasheet` regenerates its table of every row
+(`doc/datasheet_table.rst`) and its curves (`doc/datasheet/`) from a finished run, by default
+`build/signoff/dibor` and `build/signoff/dibor_core`; it installs matplotlib into a virtual environment
+under `build/` first.
+
+## Runs outside CI
+
+Longer runs and the time sum are make targets outside CI; the runs' results are in `doc/`:
 
 | Target | What it runs | Record |
 |---|---|---|
 | `make mismatch` | 200 fixed-seed samples of the reference block bench at -40, 27 and 85 °C, turned into trimmed-trip drift, then the trimmed trip bench on the five worst samples | `doc/mismatch.rst` |
 | `make crossings` | every block's shortest bench at the crossings of process, supply, passives and temperature | `doc/crossings.rst` |
-| `make simtime` | sums the simulation time of the last `make test` by bench, from the runner's logs and the decks' file times | the README |
+| `make model-ramp` | the model through a 100 ms always-on ramp with the core rail up, every wrong reset state counted | `doc/model.rst` |
+| `make model-burst` | the model through a thousand core-rail droops of seeded random depth and width, for seeds 1 to 3, every missed or false reset counted | `doc/model.rst` |
+| `make seqflow` | the sequencer's place and route in the stock flow, with its slacks at the slow and fast corners | this README |
+| `make datasheet` | the datasheet's table and curves from a finished run | `doc/datasheet.rst` |
+| `make simtime` | sums the simulation time of the last `make test` by bench and fault, from the runner's logs and the decks' file times | this README |
 
 ## Drawn core
 
@@ -258,9 +299,9 @@ not drawn, which is every whole-circuit row.
 |---|---|
 | signoff | sign-off runs and their reports |
 | ngspice 45 with XSPICE and `d_cosim` (Icarus) | every bench |
-| Icarus Verilog | the sequencer and the benches' trim search under co-simulation |
+| Icarus Verilog | the sequencer and the benches' trim search under co-simulation, the model and its benches, the sequencer's bench |
 | Tcl | the trimmed bench runner, the string and tap-selector generators, the mismatch and crossings scripts |
-| Python 3 | `scripts/simtime.py`, the simulation-time sum |
+| Python 3 | `scripts/simtime.py`, the simulation-time sum; `scripts/datasheet.py` with matplotlib from PyPI, installed by `make datasheet` into `build/` |
 | Magic | the layout script, and through signoff the extraction and LVS with Netgen |
 | OpenROAD-flow-scripts with Yosys and OpenROAD | place and route of the sequencer and its timing at the slow and fast corners |
 | KLayout (Python module) | the kit's DRC through signoff, the resistor layers, the rule script and the layout picture |
@@ -273,10 +314,13 @@ not drawn, which is every whole-circuit row.
 | `cells/` | one SPICE subcircuit per block; `string.sp` and `tapsel.sp` are generated by the scripts in `scripts/` |
 | `benches/` | ngspice testbenches; `.cir` bodies run through `benches/trimmed.tcl`; the trim search and its test |
 | `rtl/` | the test-mode sequencer and its co-simulation wrapper |
+| `model/` | the real-number model and an example parameter file from a typical run of the model bench |
 | `flow/seq/` | the sequencer's flow configuration, constraints, routing tracks and global-routing settings |
 | `layout/` | the Magic Tcl script of the drawn core and the resistor-layer script |
 | `signoff/` | the configuration, the locked limits copies and the pending list |
 | `crossings/` | the configuration of the crossing corners, which includes `signoff/dibor.toml` |
 | `tests/faults/` | planted faults, each a patch that `signoff` applies to a copy |
 | `tests/rules/` | known-answer cases of the rule script and its list of misses |
-| `doc/` | the design review table, the design failures, the mismatch and crossings results, the always-on rail events that no row judges, the layout picture |
+| `tests/model/`, `tests/cases/model/` | known-answer tests of the model and its parameter reader, with their parameter files |
+| `tests/datasheet/` | known-answer cases of the datasheet generator |
+| `doc/` | the datasheet and its curves, the model's and the sequencer's guides, the design review table, the design failures, the mismatch and crossings results, the always-on rail events that no row judges, the layout picture |
