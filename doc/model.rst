@@ -237,6 +237,22 @@ could leave a trimmed part below 1.05 V. The least step must not be negative, be
 search keeps a trial bit only while the trip rises with the code. The planted fault
 ``string_piece_length`` makes both pieces of the string step between t12 and t13 ten times too long.
 
+The clean-clone CI run of 19151e4 gave the same figures at the three corners.
+
+Mismatch samples
+----------------
+
+``signoff sim signoff/dibor.toml model --corner typ --samples 10`` at commit faada94 ran the bench on
+10 mismatch samples at typ. ``trip_error_mv`` came out 0.78 to 6.98 mV (sample 2 above the 5 mV limit,
+sample 6 at 4.43 mV), and the two trim codes differed by up to five steps (sample 1: 21 for the model,
+16 for the transistors). The kit's mismatch models draw a value for each device in the order in which
+ngspice reads the netlist, from the run's one seed. The block decks hold each block alone, so their
+devices get other draws than the same devices in the whole circuit, and the model then describes a
+different die from the one whose transistors it is compared with. Both trimmed trips still lay within 1.074 to
+1.084 V. The ``model_trip`` row is judged at the corners without mismatch, where both sides describe
+the same circuit. A per-die comparison needs the block decks to draw the same mismatch as the whole
+circuit, which they do not yet do.
+
 Records
 -------
 
