@@ -18,6 +18,7 @@ module seqtb;
   localparam int WAIT_CYCLES = 6;
   localparam real ALWAYS_ON_RAIL = 3.3;
   localparam real PRODUCTION_RAIL = 1.085;
+  localparam real ALWAYS_ON_TRIM_RAIL = 2.8125;
   localparam int SEARCH_CLOCKS = 100;
   localparam int REPORTED = 10;
 
@@ -32,9 +33,13 @@ module seqtb;
   logic       rst_n_tst = 1'bx;
   logic       start = 1'bx;
   logic       tm = 1'bx;
+  logic       select = 1'bx;
   logic [4:0] fuse_code = 5'bx;
+  logic [4:0] fuse_code_aon = 5'd16;
   logic       trip;
+  logic       trip_aon;
   logic [4:0] trim;
+  logic [4:0] trim_aon;
   logic       so;
   logic       done;
   real        vdda = 0.0;
@@ -44,12 +49,16 @@ module seqtb;
       .clk      (clk),
       .rst_n_tst(rst_n_tst),
       .start    (start),
-      .tm       (tm),
-      .fuse_code(fuse_code),
-      .trip     (trip),
-      .trim     (trim),
-      .so       (so),
-      .done     (done)
+      .tm           (tm),
+      .select       (select),
+      .fuse_code    (fuse_code),
+      .fuse_code_aon(fuse_code_aon),
+      .trip         (trip),
+      .trip_aon     (trip_aon),
+      .trim         (trim),
+      .trim_aon     (trim_aon),
+      .so           (so),
+      .done         (done)
   );
 
   dibor #(.PARAMETER_FILE(`SEQTB_PARAMETERS)) macro (
@@ -59,6 +68,19 @@ module seqtb;
       .tm   (tm),
       .rst_n(trip)
   );
+
+  // Always-on monitor
+  // The model does not hold the always-on monitor yet, so the bench stands in for it: code k falls
+  // at 2.40 V plus 25 mV a step plus a seeded offset, with test mode's hysteresis off and a 500 ns
+  // response, and aon_ok is high while vdda lies above the trip of the code on trim_aon.
+  real aon_offset = 0.0;
+
+  function automatic real aon_trip(input int code);
+    aon_trip = 2.40 + 0.025 * code + aon_offset;
+  endfunction
+
+  always @(vdda or trim_aon or aon_offset)
+    trip_aon <= #500 (^trim_aon === 1'bx) ? 1'bx : vdda > aon_trip(int'(trim_aon));
 
   int failures = 0;
   int unknown_outputs = 0;
@@ -74,27 +96,31 @@ module seqtb;
   localparam int DONE_CLOCK = SHIFT_START + 5;
 
   int         expect_clock = -1;
+  logic       expect_target;
   logic [4:0] expect_code;
   logic       expect_so;
   logic       expect_done;
   logic [1:0] trip_history;
   logic [4:0] expect_trim;
+  logic [4:0] expect_trim_aon;
 
   always @(posedge clk or negedge rst_n_tst) begin
     logic decision;
     int   bit_index;
     if (!rst_n_tst) begin
       expect_clock = -1;
+      expect_target = 1'b0;
       expect_code  = 5'd0;
       expect_so    = 1'b0;
       expect_done  = 1'b0;
       trip_history = 2'b00;
     end else begin
       decision     = trip_history[1];
-      trip_history = {trip_history[0], trip};
+      trip_history = {trip_history[0], expect_target ? trip_aon : trip};
       if (expect_clock < 0) begin
         if (start && tm) begin
           expect_clock = 0;
+          expect_target = select;
           expect_code  = 5'b10000;
           expect_done  = 1'b0;
         end
@@ -114,23 +140,25 @@ module seqtb;
     end
   end
 
-  assign expect_trim = tm ? expect_code : fuse_code;
+  assign expect_trim = tm && !expect_target ? expect_code : fuse_code;
+  assign expect_trim_aon = tm && expect_target ? expect_code : fuse_code_aon;
 
   // Check every output at every strobe once reset has been asserted
   task automatic check_outputs(input string where);
     if (!reset_seen) return;
     strobes++;
-    if ((^{trim, so, done}) === 1'bx) begin
+    if ((^{trim, trim_aon, so, done}) === 1'bx) begin
       unknown_outputs++;
       if (unknown_outputs <= REPORTED)
-        $display("seqtb: unknown output at %0t ns (%s): trim %b so %b done %b", $time, where, trim,
-                 so, done);
+        $display("seqtb: unknown output at %0t ns (%s): trim %b trim_aon %b so %b done %b", $time,
+                 where, trim, trim_aon, so, done);
     end
-    if ({trim, so, done} !== {expect_trim, expect_so, expect_done}) begin
+    if ({trim, trim_aon, so, done} !== {expect_trim, expect_trim_aon, expect_so, expect_done}) begin
       failures++;
       if (failures <= REPORTED)
-        $display("seqtb: at %0t ns (%s) trim %b so %b done %b, expected %b %b %b", $time, where,
-                 trim, so, done, expect_trim, expect_so, expect_done);
+        $display("seqtb: at %0t ns (%s) trim %b trim_aon %b so %b done %b, expected %b %b %b %b",
+                 $time, where, trim, trim_aon, so, done, expect_trim, expect_trim_aon, expect_so,
+                 expect_done);
     end
   endtask
 
@@ -175,23 +203,37 @@ module seqtb;
       if (macro.falling_trip(code) <= rail) static_code = code;
   endfunction
 
+  // Static always-on code from the bench's own trip table, -1 when no code trips at or below the rail
+  function automatic int static_aon_code(input real rail);
+    static_aon_code = -1;
+    for (int code = 0; code < 32; code++)
+      if (aon_trip(code) <= rail) static_aon_code = code;
+  endfunction
+
   int searches = 0;
   int exact = 0;
 
-  // Search in test mode at a forced core rail and compare the shifted code with the static code
-  // The five so samples before done rises carry the code, MSB first.
-  task automatic search(input real rail, input string label);
+  // Search in test mode at a forced rail and compare the shifted code with the static code
+  // The five so samples before done rises carry the code, MSB first. The always-on search forces
+  // vdda and selects the always-on code; the core search forces vddc.
+  task automatic search(input real rail, input string label, input bit always_on);
     logic [4:0] samples;
     bit         busy;
     bit         finished;
     int         expected;
     int         shifted;
 
-    ramp(vddc, rail, 2000.0);
+    if (always_on) begin
+      ramp(vdda, rail, 2000.0);
+      expected = static_aon_code(rail);
+    end else begin
+      ramp(vddc, rail, 2000.0);
+      expected = static_code(rail);
+    end
     repeat (5) @(posedge clk);
-    expected = static_code(rail);
     next_drive();
     tm = 1'b1;
+    select = always_on;
     start = 1'b1;
     samples = 5'bx;
     busy = 1'b0;
@@ -206,6 +248,7 @@ module seqtb;
     end
     next_drive();
     start = 1'b0;
+    select = 1'b0;
 
     searches++;
     shifted = int'(samples);
@@ -233,15 +276,18 @@ module seqtb;
     for (int code = 0; code < 32; code++) begin
       next_drive();
       fuse_code = code[4:0];
+      fuse_code_aon = 5'd31 - code[4:0];
       start = code >= 16;
       @(posedge clk);
       #(STROBE + 1.0);
-      if (trim !== code[4:0]) misses++;
+      if (trim !== code[4:0] || trim_aon !== 5'd31 - code[4:0]) misses++;
     end
     next_drive();
     start = 1'b0;
     failures += misses;
-    $display("seqtb: %s, fuse codes 0 to 31 on trim with tm = 0: %0d wrong", label, misses);
+    fuse_code_aon = 5'd16;
+    $display("seqtb: %s, fuse codes 0 to 31 on trim and trim_aon with tm = 0: %0d wrong", label,
+             misses);
   endtask
 
   // Asynchronous reset away from the clock edges, held for three clocks
@@ -250,9 +296,11 @@ module seqtb;
     #100.0;
     rst_n_tst = 1'b0;
     #10.0;
-    if (so !== 1'b0 || done !== 1'b0 || trim !== (tm ? 5'd0 : fuse_code)) begin
+    if (so !== 1'b0 || done !== 1'b0 || trim !== (tm ? 5'd0 : fuse_code)
+        || trim_aon !== fuse_code_aon) begin
       failures++;
-      $display("seqtb: %s: outputs after reset trim %b so %b done %b", label, trim, so, done);
+      $display("seqtb: %s: outputs after reset trim %b trim_aon %b so %b done %b", label, trim,
+               trim_aon, so, done);
     end
     repeat (3) next_drive();
     rst_n_tst = 1'b1;
@@ -316,15 +364,29 @@ module seqtb;
              + (macro.falling_trip(31) - macro.falling_trip(0) + 0.030) * value;
       $display("seqtb: seed %0d, code 16 moved %.1f mV, code 0 falls at %.4f V, code 31 at %.4f V",
                seeds[index], shift * 1000.0, macro.falling_trip(0), macro.falling_trip(31));
-      search(PRODUCTION_RAIL, $sformatf("seed %0d", seeds[index]));
-      search(rail, $sformatf("seed %0d", seeds[index]));
+      search(PRODUCTION_RAIL, $sformatf("seed %0d", seeds[index]), 1'b0);
+      search(rail, $sformatf("seed %0d", seeds[index]), 1'b0);
     end
+
+    // Always-on searches at seeded trip levels, core rail at the production level
+    // Each seed moves the always-on trips by -350 to +350 mV, so the searches reach both ends
+    // of the code range.
+    for (int index = 0; index < SEED_COUNT; index++) begin
+      seed_state = seeds[index] + 1000;
+      repeat (3) draw(value);
+      aon_offset = -0.350 + 0.700 * value;
+      $display("seqtb: seed %0d, always-on code 16 falls at %.4f V", seeds[index] + 1000,
+               aon_trip(16));
+      search(ALWAYS_ON_TRIM_RAIL, $sformatf("always-on seed %0d", seeds[index] + 1000), 1'b1);
+    end
+    aon_offset = 0.0;
+    ramp(vdda, ALWAYS_ON_RAIL, 2000.0);
 
     // Rails beyond the code range
     macro.offset = loaded_offset;
     ->macro.update;
-    search(macro.falling_trip(0) - 0.050, "below code 0");
-    search(macro.falling_trip(31) + 0.050, "above code 31");
+    search(macro.falling_trip(0) - 0.050, "below code 0", 1'b0);
+    search(macro.falling_trip(31) + 0.050, "above code 31", 1'b0);
 
     // Reset after a search, a search cut short by reset, then a full search
     pulse_reset("after a search");
@@ -333,7 +395,7 @@ module seqtb;
     repeat (20) next_drive();
     pulse_reset("during a search");
     start = 1'b0;
-    search(PRODUCTION_RAIL, "after reset during a search");
+    search(PRODUCTION_RAIL, "after reset during a search", 1'b0);
 
     // Fuse code again, with a searched code held inside
     fuse_sweep("after the searches");

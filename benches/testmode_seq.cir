@@ -28,13 +28,19 @@ vfuse fuse_a 0 dc 0
 vtmsel tmsel 0 dc 1
 
 * sequencer in Icarus through d_cosim
-aadc [clk_a rst_tst_a start_a tm rst_n fuse_a fuse_a fuse_a fuse_a fuse_a]
-+ [d_clk d_rst d_start d_tm d_trip d_f4 d_f3 d_f2 d_f1 d_f0] adc_core
+* The core code is searched, so the select input, the always-on monitor's output and its fused
+* code are held low, and the always-on code pins drive no load.
+aadc [clk_a rst_tst_a start_a tm fuse_a rst_n fuse_a fuse_a fuse_a fuse_a fuse_a fuse_a
++ fuse_a fuse_a fuse_a fuse_a fuse_a]
++ [d_clk d_rst d_start d_tm d_select d_trip d_trip_aon d_f4 d_f3 d_f2 d_f1 d_f0
++ d_fa4 d_fa3 d_fa2 d_fa1 d_fa0] adc_core
 .model adc_core adc_bridge(in_low=0.4 in_high=0.7 rise_delay=1n fall_delay=1n)
-aseq [d_clk d_rst d_start d_tm d_trip d_f4 d_f3 d_f2 d_f1 d_f0]
-+ [d_t4 d_t3 d_t2 d_t1 d_t0 d_so d_done] seq
+aseq [d_clk d_rst d_start d_tm d_select d_trip d_trip_aon d_f4 d_f3 d_f2 d_f1 d_f0
++ d_fa4 d_fa3 d_fa2 d_fa1 d_fa0]
++ [d_t4 d_t3 d_t2 d_t1 d_t0 d_a4 d_a3 d_a2 d_a1 d_a0 d_so d_done] seq
 .model seq d_cosim(simulation="ivlng" sim_args=["dibor_seq_cosim.vvp"])
-adac [d_t4 d_t3 d_t2 d_t1 d_t0 d_so d_done] [bit4 bit3 bit2 bit1 bit0 so done] dac_unit
+adac [d_t4 d_t3 d_t2 d_t1 d_t0 d_a4 d_a3 d_a2 d_a1 d_a0 d_so d_done]
++ [bit4 bit3 bit2 bit1 bit0 aon4 aon3 aon2 aon1 aon0 so done] dac_unit
 .model dac_unit dac_bridge(out_low=0 out_high=1 t_rise=2n t_fall=2n)
 
 .else

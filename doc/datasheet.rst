@@ -171,15 +171,30 @@ the core domain beside the macro and clocked by the tester.
    * - ``tm``
      - input
      - test mode, also wired to the macro's ``tm``
+   * - ``select``
+     - input
+     - code to search, taken at ``start``: 0 for the core code, 1 for the always-on monitor's code,
+       which the macro does not have yet (keep it low)
    * - ``fuse_code[4:0]``
      - input
      - the fused code, passed to ``trim`` outside test mode
+   * - ``fuse_code_aon[4:0]``
+     - input
+     - the always-on monitor's fused code, passed to ``trim_aon`` except in an always-on search
    * - ``trip``
      - input
      - the macro's ``rst_n``, synchronised by two flip-flops
+   * - ``trip_aon``
+     - input
+     - the always-on monitor's status output, which takes the place of ``trip`` in an always-on
+       search (tie it low until the macro has the monitor)
    * - ``trim[4:0]``
      - output
-     - to the macro's trim pins, the search code in test mode and ``fuse_code`` otherwise
+     - to the macro's trim pins, the search code in a core search in test mode and ``fuse_code``
+       otherwise
+   * - ``trim_aon[4:0]``
+     - output
+     - for the always-on monitor's trim pins, unused until the macro has the monitor
    * - ``so``
      - output
      - the found code, shifted out most significant bit first

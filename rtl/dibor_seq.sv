@@ -8,9 +8,13 @@ module dibor_seq #(
     input  logic       rst_n_tst,
     input  logic       start,
     input  logic       tm,
+    input  logic       select,
     input  logic [4:0] fuse_code,
+    input  logic [4:0] fuse_code_aon,
     input  logic       trip,
+    input  logic       trip_aon,
     output logic [4:0] trim,
+    output logic [4:0] trim_aon,
     output logic       so,
     output logic       done
 );
@@ -29,17 +33,21 @@ module dibor_seq #(
   logic [2:0] shift_count;
   logic [$clog2(WAIT_CYCLES + 1)-1:0] wait_count;
   logic [1:0] trip_sync;
+  logic       target;
 
-  // Synchronise the macro's reset output
+  // Synchronise the output of the monitor under search
+  // The target is taken at start and held through the search, so the multiplexer ahead of the
+  // synchroniser never switches while it samples.
   always_ff @(posedge clk or negedge rst_n_tst) begin
     if (!rst_n_tst) trip_sync <= 2'b00;
-    else trip_sync <= {trip_sync[0], trip};
+    else trip_sync <= {trip_sync[0], target ? trip_aon : trip};
   end
 
   // Successive approximation, MSB first
   always_ff @(posedge clk or negedge rst_n_tst) begin
     if (!rst_n_tst) begin
       state       <= IDLE;
+      target      <= 1'b0;
       code        <= 5'd0;
       trial_bit   <= 5'd0;
       shift_count <= 3'd0;
@@ -50,6 +58,7 @@ module dibor_seq #(
       case (state)
         IDLE: begin
           if (start && tm) begin
+            target     <= select;
             code       <= 5'b10000;
             trial_bit  <= 5'b10000;
             wait_count <= '0;
@@ -95,6 +104,8 @@ module dibor_seq #(
     end
   end
 
-  assign trim = tm ? code : fuse_code;
+  // Drive the searched code onto its own pins, the fused codes elsewhere
+  assign trim     = tm && !target ? code : fuse_code;
+  assign trim_aon = tm && target ? code : fuse_code_aon;
 
 endmodule

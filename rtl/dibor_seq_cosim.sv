@@ -3,26 +3,31 @@
 
 // One input and one output vector keep the port order fixed for every simulator.
 module dibor_seq_cosim (
-    input  logic [9:0] in_vec,
-    output logic [6:0] out_vec
+    input  logic [16:0] in_vec,
+    output logic [11:0] out_vec
 );
 
   logic [4:0] trim;
+  logic [4:0] trim_aon;
   logic       so;
   logic       done;
 
   dibor_seq sequencer (
-      .clk      (in_vec[9]),
-      .rst_n_tst(in_vec[8]),
-      .start    (in_vec[7]),
-      .tm       (in_vec[6]),
-      .trip     (in_vec[5]),
-      .fuse_code(in_vec[4:0]),
-      .trim     (trim),
-      .so       (so),
-      .done     (done)
+      .clk          (in_vec[16]),
+      .rst_n_tst    (in_vec[15]),
+      .start        (in_vec[14]),
+      .tm           (in_vec[13]),
+      .select       (in_vec[12]),
+      .trip         (in_vec[11]),
+      .trip_aon     (in_vec[10]),
+      .fuse_code    (in_vec[9:5]),
+      .fuse_code_aon(in_vec[4:0]),
+      .trim         (trim),
+      .trim_aon     (trim_aon),
+      .so           (so),
+      .done         (done)
   );
 
-  assign out_vec = {trim, so, done};
+  assign out_vec = {trim, trim_aon, so, done};
 
 endmodule

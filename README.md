@@ -207,16 +207,17 @@ Yosys reaches ABC through `flow/seq/yosys.sh` and `flow/seq/abc.sh`, so it runs 
 on a script file instead of its interactive `yosys-abc -s`. In two clean-clone CI runs the interactive
 process hung, with Yosys and ABC each waiting on the other's pipe. Each flow stage runs in a process group
 of its own, which is killed whole at the stage's limit and fails the bench. The figures below come from
-`bash scripts/seqflow.sh` on an idle machine (160 s) and agree with a `signoff run` of the bench next to
-other simulations and four busy loops (267 s). The sequencer's self-checking bench, its reset test and its
+`bash scripts/seqflow.sh` on the sequencer with its select input for the always-on code (the flow took
+82 s on a lightly loaded machine); before that input, the same script gave the same route and slacks
+within 0.16 ns, alone and under a `signoff run` next to other simulations and four busy loops. The sequencer's self-checking bench, its reset test and its
 planted fault are described in `doc/sequencer.rst`.
 
 | Figure | Limit | Value | Unit |
 |---|---|---|---|
 | `route_violations` | at most 0 | 0 | |
-| `setup_slack_slow_ns` | at least 0 | 5.108 | ns |
-| `hold_slack_slow_ns` | at least 0 | 0.295 | ns |
-| `setup_slack_fast_ns` | at least 0 | 5.627 | ns |
+| `setup_slack_slow_ns` | at least 0 | 4.952 | ns |
+| `hold_slack_slow_ns` | at least 0 | 0.296 | ns |
+| `setup_slack_fast_ns` | at least 0 | 5.550 | ns |
 | `hold_slack_fast_ns` | at least 0 | 0.125 | ns |
 
 ## Model
@@ -234,8 +235,9 @@ lengthens one piece of the string tenfold and is caught there. `doc/model.rst` i
 with the long records made on it.
 
 The sequencer's self-checking bench `seqtb` runs `rtl/dibor_seq.sv` around the model in Icarus: 23 searches
-over seeded offsets of the model's comparator and forced rails, the fuse code on the trim pins outside test
-mode, and every output compared with a reference on every tester cycle, from an unknown power-on state
+of the core code over seeded offsets of the model's comparator and forced rails, 10 searches of the always-on
+code through the sequencer's select input against a trip table of the bench's own (the model does not hold
+the always-on monitor yet), both fuse codes on the trim pins outside test mode, and every output compared with a reference on every tester cycle, from an unknown power-on state
 through reset. The planted fault `trial_bit_sense` swaps the sense of the trip in the sequencer's decision
 and is caught by that bench. `doc/sequencer.rst` gives its cases and figures.
 
