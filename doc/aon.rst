@@ -212,6 +212,13 @@ With the monitor's 8.8 uA the macro's idle current at typical would be about 46 
 uA of the last CI run, inside 60 uA. This sum is an estimate, and the idle current was not measured
 on a circuit that holds both.
 
+Twenty mismatch samples at typical, 27 C (``tclsh scripts/aon.tcl``, its ``aon_trip`` step with
+``--corner typ --samples 20``) trimmed to codes 14 to 19 and gave falling trips between 2.7814 and
+2.8055 V, and hysteresis between 57.8 and 65.0 mV where the rising trip was read. Samples 5 and 11
+stopped with "timestep too small" on the always-on rail node in the rising window, so their
+hysteresis is missing, and the script ended there, before the corners and samples of ``aon_codes``
+and ``aon_step``.
+
 Each run of ``aon_step`` took 19 to 20 s of wall time, ``aon_codes`` 23 s and ``aon_trip`` 28 s with
 two runs at a time on the shared machine, so ``aon_codes`` and ``aon_trip`` are above the 20 s aimed at.
 
@@ -221,8 +228,8 @@ Not yet done
 - The instance is not in ``cells/dibor.sp``, and ``ready`` still releases on its untrimmed
   always-on level.
 - The model and the sequencer do not know the instance, its code or its pins.
-- The mismatch samples of all three testbenches and the corners of ``aon_codes`` and ``aon_step``
-  were still running when this page was written, and are not quoted.
+- The mismatch samples of ``aon_codes`` and ``aon_step`` and their corners did not run, because
+  ``scripts/aon.tcl`` stops at the first failing step (two ``aon_trip`` samples stopped).
 - The slow_cold, -40 C run of ``aon_trip`` needs a smaller step cap or the kit's tighter tolerances
   in the rising window.
 - vref falls by 8.2 mV and the bias current by 5.3 % at 2.5 V, so the reference's sinks leave
@@ -231,33 +238,5 @@ Not yet done
 - The kit's rhigh model warns that the voltage of the top string pieces to their body exceeds its
   ``vmax``. The warning was not followed up.
 
-Failures
---------
-
-Code bits read wrong at code 16
-   The trim pins were driven by B sources with a parameter expression inside the source, and at code
-   16 trim0 stood at 3.2 V, so the search judged code 16 too high. The bits now come from voltage
-   sources that the control block sets, and the B sources only scale them by vddc.
-
-Runs of 56 to 75 s
-   alterparam and reset between runs load the kit's libraries again each time. The testbenches now
-   set their sources with alter.
-
-Return to the run's temperature at -273 C
-   ``@r[temp]`` of a resistor reads 0 before the first analysis, so the trim search returned to 0 K
-   and the next operating point failed with NaN. The run's temperature is now read from ``$temp``.
-
-Figures lost between analyses
-   Vectors of one analysis are not seen from the next. Figures that later lines use are declared
-   before the first analysis, so they live in the const plot.
-
-Trim search in one transient took twice as long
-   A transient stopping at each trial took 24 s against 10 to 15 s for five operating points. The
-   operating points are kept.
-
-Added current of 14.6 uA
-   Ten tail and five second-stage units, as in the core comparator, brought the monitor to 14.6 uA.
-   Four and two units bring it to 8.8 uA, and the step response stays at 145 ns.
-
-Timestep too small at slow_cold, -40 C
-   ``aon_trip`` stopped at 20.8 us in the rising window with a 400 ns step cap. It is open.
+The failures met while these blocks were built are in the design failures, section "Always-on
+monitor blocks".

@@ -512,3 +512,33 @@ ABC hang avoided
    whole at its limit, and that fails the bench. The flow then passed under ``signoff run`` next to other
    simulations and four busy loops, and the bench is back in ``signoff/dibor.toml``.
 
+Always-on monitor blocks
+------------------------
+
+Code bits read wrong at code 16
+   The trim pins were driven by B sources with a parameter expression inside the source, and at code
+   16 trim0 stood at 3.2 V, so the search judged code 16 too high. The bits now come from voltage
+   sources that the control block sets, and the B sources only scale them by vddc.
+
+Runs of 56 to 75 s
+   alterparam and reset between runs load the kit's libraries again each time. The testbenches now
+   set their sources with alter.
+
+Return to the run's temperature at -273 C
+   ``@r[temp]`` of a resistor reads 0 before the first analysis, so the trim search returned to 0 K
+   and the next operating point failed with NaN. The run's temperature is now read from ``$temp``.
+
+Figures lost between analyses
+   Vectors of one analysis are not seen from the next. Figures that later lines use are declared
+   before the first analysis, so they live in the const plot.
+
+Trim search in one transient took twice as long
+   A transient stopping at each trial took 24 s against 10 to 15 s for five operating points. The
+   operating points are kept.
+
+Added current of 14.6 uA
+   Ten tail and five second-stage units, as in the core comparator, brought the monitor to 14.6 uA.
+   Four and two units bring it to 8.8 uA, and the step response stays at 145 ns.
+
+Timestep too small at slow_cold, -40 C
+   ``aon_trip`` stopped at 20.8 us in the rising window with a 400 ns step cap. It is open.
