@@ -17,7 +17,7 @@ PLOT_VENV := build/venv-datasheet
 MODEL_OUT := build/model
 MODEL_RUN := build/signoff/dibor.sim.model/spec/model/typ
 
-.PHONY: all setup rtl model model-params model-tests model-ramp model-burst layout layout-png bench-tests rule-tests whole seqtb seqflow test crossings mismatch simtime datasheet clean
+.PHONY: all setup rtl model model-params model-tests model-ramp model-burst layout layout-png bench-tests rule-tests whole seqtb seqflow test crossings fuse mismatch simtime datasheet clean
 
 all: rtl
 
@@ -144,6 +144,10 @@ test: setup rtl model layout bench-tests rule-tests model-tests
 # Block benches at the crossings, outside CI; results in build/crossings/summary.txt
 crossings: setup rtl
 	tclsh scripts/crossings.tcl
+
+# Fuse read path block, outside CI and not yet in the macro; results in build/fuse/summary.txt
+fuse: setup
+	tclsh scripts/fuse.tcl
 
 # Reference mismatch run, outside CI: 200 seeds of the block bench, then the trimmed trip
 # bench on the worst five; results in build/mismatch

@@ -65,17 +65,17 @@ xm0 sel_aon0 vss cparasitic c=30f
 xlr reading vss cparasitic c=30f
 .ends die
 
-* always-on rail: 1 us ramp, then a 2 us dip to 0 V with 100 ns edges; core rail held at 1.2 V
-vsupply source 0 pwl(0 0 1u {vdd} 3.9u {vdd} 4u 0 6u 0 6.1u {vdd})
+* always-on rail: 1 us ramp, then at 4.5 us a 2 us dip to 0 V with 100 ns edges; core rail held at 1.2 V
+vsupply source 0 pwl(0 0 1u {vdd} 4.5u {vdd} 4.6u 0 6.6u 0 6.7u {vdd})
 rsupply source supply 1
 vddc vddc 0 pwl(0 0 0.2u 0 1.2u {vcore})
 
 * logic levels, 0 or 1
 * start stands for ready's bias-good and rail-good output. It falls 50 ns into the dip and rises
 * 0.3 us after the rail returns.
-vstart startlevel 0 pwl(0 0 1.4u 0 1.41u 1 3.95u 1 3.96u 0 6.4u 0 6.41u 1)
-ven enlevel 0 pwl(0 1 3.0u 1 3.01u 0 3.3u 0 3.31u 1)
-vtm tmlevel 0 pwl(0 0 3.3u 0 3.31u 1 3.6u 1 3.61u 0)
+vstart startlevel 0 pwl(0 0 1.4u 0 1.41u 1 4.55u 1 4.56u 0 7u 0 7.01u 1)
+ven enlevel 0 pwl(0 1 3.6u 1 3.61u 0 3.9u 0 3.91u 1)
+vtm tmlevel 0 pwl(0 0 3.9u 0 3.91u 1 4.2u 1 4.21u 0)
 
 * pin codes from the trim shifters: core 5, always-on 26
 vpin pinlevel 0 1
@@ -109,7 +109,7 @@ xdie supply 0 vddc fuse_en tm_h code4 code3 code2 code1 code0 code_aon4 code_aon
 .control
 set num_threads=1
 save v(corecode) v(aoncode) v(supply) v(start) v(reading) i(v.xdie.vi) v(xdie.xread.sense) s4 s3 s2 s1 s0 a4 a3 a2 a1 a0
-tran 2n 8u
+tran 2n 9.2u
 
 meas tran rail find v(supply) at=1.3u
 let half = rail/2
@@ -119,7 +119,7 @@ echo "fuse: die with core code $&fusecore and always-on code $&fuseaon"
 
 * expected selection at each check: 0 cleared, 1 fuses, 2 pins
 * before the read, after it, fuse_en low, test mode, after it, cleared by the dip, after the re-read
-compose tcheck values 1.35u 2.95u 3.25u 3.55u 3.85u 6.35u 7.95u
+compose tcheck values 1.35u 3.55u 3.85u 4.15u 4.45u 6.95u 9.15u
 compose kind values 0 1 2 2 1 0 1
 let pincore = 5
 let pinaon = 26
@@ -172,10 +172,11 @@ end
 
 echo "fuse: timing and current of both reads"
 let supplycurrent = i(v.xdie.vi)
-compose tfrom values 1u 6.2u
-compose tto values 3u 8u
+compose tfrom values 1u 6.8u
+compose tto values 3.55u 9.2u
 let read_us = 0
 let current_us = 0
+let mean_ua = 0
 let hold_ns = 1e6
 let gap_errors = 0
 let read_ua = 0
@@ -195,6 +196,8 @@ while r < 2
   let current_us = max(current_us, (toff - ton)*1e6)
   let hold_ns = min(hold_ns, (tend - toff)*1e9)
   let peak_ua = max(peak_ua, peak*1e6)
+  meas tran mean avg supplycurrent from=$&ton to=$&toff
+  let mean_ua = max(mean_ua, mean*1e6)
 
   * highest mean over 50 ns windows while the branches are on
   let w1 = ton
@@ -209,7 +212,7 @@ while r < 2
 end
 
 * supply current once the read is over
-meas tran idle avg supplycurrent from=3.7u to=3.9u
+meas tran idle avg supplycurrent from=4.3u to=4.45u
 let idle_na = idle*1e9
 
 echo "code_errors = $&code_errors"
@@ -219,7 +222,8 @@ echo "gap_errors = $&gap_errors"
 echo "read_us = $&read_us"
 echo "current_us = $&current_us"
 echo "hold_ns = $&hold_ns"
-echo "read_current_ua = $&read_ua"
+echo "read_current_ua = $&mean_ua"
+echo "window_current_ua = $&read_ua"
 echo "peak_current_ua = $&peak_ua"
 echo "idle_current_na = $&idle_na"
 .endc

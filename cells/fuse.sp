@@ -11,7 +11,7 @@ xmn1 clear start vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 xmp2 go clear vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1
 xmn2 go clear vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 
-* bit steps, about 110 ns each
+* bit steps, 120 to 150 ns each
 xstep1 vdda vss clear done1 doneb1 fuse_delay
 xstep2 vdda vss doneb1 done2 doneb2 fuse_delay
 xstep3 vdda vss doneb2 done3 doneb3 fuse_delay
@@ -23,7 +23,7 @@ xstep8 vdda vss doneb7 done8 doneb8 fuse_delay
 xstep9 vdda vss doneb8 done9 doneb9 fuse_delay
 xstep10 vdda vss doneb9 done10 doneb10 fuse_delay
 
-* hold after the last bit, about 100 ns
+* hold after the last bit, about 90 ns
 xhold vdda vss doneb10 done11 doneb11 fuse_hold
 
 * bit phases
@@ -142,13 +142,13 @@ xbit9 vdda vss clear phase9 blown blownb use useb code_aon4 sel_aon4 fuse_bit
 
 * blown, blownb and the select lines run along the ten bits, about 100 um of Metal1 each
 xcw1 blown vss cparasitic c=10f
-xcw5 blownb vss cparasitic c=10f
-xcw2 bottom vss cparasitic c=20f
-xcw3 use vss cparasitic c=10f
-xcw4 useb vss cparasitic c=10f
+xcw2 blownb vss cparasitic c=10f
+xcw3 bottom vss cparasitic c=20f
+xcw4 use vss cparasitic c=10f
+xcw5 useb vss cparasitic c=10f
 .ends fuse
 
-* Read step: out rises about 110 ns after inb falls, and falls with it
+* Read step: out rises 120 to 150 ns after inb falls, and falls with it
 .subckt fuse_delay vdda vss inb out outb
 
 * charge through rhigh, discharge at once
@@ -157,9 +157,10 @@ xr1 charge ramp vss rhigh w=0.5u l=140u
 xmn2 ramp inb vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 xc1 ramp vss cap_cmim w=16u l=16u
 
-* threshold at about half the rail, long devices against crowbar current
-xmp3 outb ramp vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1
-xmn3 outb ramp vss vss sg13_hv_nmos w=0.5u l=2u ng=1
+* threshold at about half the rail
+* The devices are 8 um long because a 2 um pair drew about 50 uA of crowbar current at every step.
+xmp3 outb ramp vdda vdda sg13_hv_pmos w=0.5u l=8u ng=1
+xmn3 outb ramp vss vss sg13_hv_nmos w=0.5u l=8u ng=1
 xmp4 out outb vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1
 xmn4 out outb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 .ends fuse_delay
@@ -170,8 +171,8 @@ xmp2 charge inb vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1
 xr1 charge ramp vss rhigh w=0.5u l=140u
 xmn2 ramp inb vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 xc1 ramp vss cap_cmim w=14u l=14u
-xmp3 outb ramp vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1
-xmn3 outb ramp vss vss sg13_hv_nmos w=0.5u l=2u ng=1
+xmp3 outb ramp vdda vdda sg13_hv_pmos w=0.5u l=8u ng=1
+xmn3 outb ramp vss vss sg13_hv_nmos w=0.5u l=8u ng=1
 xmp4 out outb vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1
 xmn4 out outb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 .ends fuse_hold
