@@ -159,8 +159,10 @@ Results
 The figures below come from the schematic, from one ``make fuse`` run (``signoff sim
 blocks/fuse.toml fuse --corner typ,slow_cold,fast_hot -j 2``) on the commit that adds this page.
 Each corner ran at -40 and 85 C for each of the four codes, and the mismatch row ran three
-fixed-seed samples of each code (signoff's seeds 1 to 3) at typ and at slow_cold. A run took 27
-to 41 s, against an aim of 20 s.
+fixed-seed samples of each code (signoff's samples 1 to 3) at each of the three corners. A run
+took 27 to 41 s, against an aim of 20 s. The run ended with 12 rows missed or not measured, so
+``make fuse`` fails. Every sample read its codes correctly, but the slow_cold samples are void for
+the reason of note 2.
 
 ========================= ============ ============ ============ ============= ==================
 Figure                    typ          slow_cold    fast_hot     typ samples   limit
