@@ -542,3 +542,40 @@ Added current of 14.6 uA
 
 Timestep too small at slow_cold, -40 C
    ``aon_trip`` stopped at 20.8 us in the rising window with a 400 ns step cap. It is open.
+
+Fuse read path block
+--------------------
+
+signoff refused the block
+   ``fuse`` uses ``lshift_zero``, and a cell's schematic must hold every subcircuit that it uses.
+   ``lshift_zero`` is now its own cell in ``blocks/fuse.toml``, with ``cells/lshift.sp`` as its
+   schematic.
+
+One testbench run took 9 min 47 s
+   Four read paths, about 1600 MOS, ran in one deck over 17.5 us. The testbench now runs one die a run,
+   selected by the parameter ``core``, the select uses transmission gates in place of NANDs, and the
+   block's own configuration uses reltol 1e-3. A run still takes 27 to 41 s, which is open.
+
+Nested conditionals in ``.param``
+   ngspice rejects a nested ``?:`` in a parameter. The run's code is now the parameter itself, and the
+   always-on code its complement.
+
+Read current up to 121 uA over 50 ns at typ
+   Each read step draws a few hundred microamperes for about 10 ns. Threshold devices of 8 um in the
+   delay stages had little effect. The budget is held as the mean over the read, the 50 ns figure is
+   reported, and the edge current is not yet traced.
+
+Wrong codes and clears at -40 C
+   The read steps are 150 ns at -40 C because of rhigh's temperature coefficient, so the read ran into
+   the testbench's ``fuse_en`` toggle at 3.0 us. The toggles now come at 3.6 us.
+
+Branches on for 2.09 us at slow_cold, -40 C
+   rhigh's temperature coefficient lengthens every step. Smaller step capacitors (14 um square) should
+   give about 1.6 us there and about 90 ns a bit at fast_hot. Not yet tried.
+
+Mean read current 99 to 119 uA at fast_hot
+   The 3.6 V supply and the bcs rppd raise the branch and tail currents. Longer upper divider units and
+   a longer tail resistor are the likely fix, not yet tried.
+
+Timestep too small at fast_hot, -40 C, code 31
+   The run stopped at the sharp ``fuse_en`` edge of the testbench. It has not been rerun.

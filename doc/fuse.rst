@@ -206,28 +206,5 @@ Not done yet
   a fuse that tracks the reference.
 - The block has no layout, and its wire loads are estimates.
 
-Design failures
----------------
-
-======================================== =============================================================== ===============================================================
-Failure                                  Cause                                                           Fix
-======================================== =============================================================== ===============================================================
-signoff refused the block                ``fuse`` uses ``lshift_zero``, and a cell's schematic must      ``lshift_zero`` is its own cell in ``blocks/fuse.toml``, with
-                                         hold every subcircuit that it uses                              ``cells/lshift.sp`` as its schematic
-one testbench run took 9 min 47 s        four read paths (about 1600 MOS) in one deck over 17.5 us       one die a run, selected by the parameter ``core``; transmission
-                                                                                                         gates in place of NAND select; reltol 1e-3 in the block's own
-                                                                                                         configuration. A run still takes 27 to 41 s (open)
-nested ``?:`` parameters did not parse   ngspice rejects the nested conditional in ``.param``             the run's code is the parameter itself, the always-on code its
-                                                                                                         complement
-read current windows up to 121 uA at     each read step draws a few hundred uA for about 10 ns            8 um threshold devices in the delay stages (little effect); the
-typ                                                                                                      budget is held as the mean over the read and the 50 ns figure
-                                                                                                         is reported. The edge current is not yet traced (open)
-wrong codes and clears at -40 C          the read steps are 150 ns at -40 C (rhigh), so the read ran      ``fuse_en`` and test mode toggle from 3.6 us
-                                         into the ``fuse_en`` toggle at 3.0 us
-branches on 2.09 us at slow_cold, -40 C  rhigh's temperature coefficient lengthens every step            open: smaller step capacitors (14 um square) would give about
-                                                                                                         1.6 us at slow_cold and about 90 ns a bit at fast_hot
-mean read current 99 to 119 uA at        3.6 V and the bcs rppd raise the branch and tail currents        open: longer upper divider units and tail resistor
-fast_hot
-timestep too small at fast_hot, -40 C,   the kit's hv MOS on a sharp ``fuse_en`` edge                     open: no rerun yet
-code 31
-======================================== =============================================================== ===============================================================
+The failures met while this block was built are in the design failures, section "Fuse read path
+block".

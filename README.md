@@ -241,14 +241,16 @@ the always-on monitor yet), both fuse codes on the trim pins outside test mode, 
 through reset. The planted fault `trial_bit_sense` swaps the sense of the trip in the sequencer's decision
 and is caught by that bench. `doc/sequencer.rst` gives its cases and figures.
 
-## Always-on monitor
+## Always-on monitor and fuse read path
 
 The second instance, which watches the always-on rail itself, is built as blocks but not yet wired
 into the macro. `cells/aon.sp` holds a second rhigh string on vdda (`cells/string_aon.sp`), a tap
 selector with a two-step hysteresis tap (`cells/tapsel_aon.sp`), a copy of the comparator biased by its
 own mirror units on the bias block's gate line (`cells/bias_aon.sp`), a level shifter for the code pins
 trim_aon[4:0] and an output stage for `aon_ok`. `doc/aon.rst` gives its design and the block benches'
-figures, and `signoff/pending` says what is still open.
+figures, and `signoff/pending` says what is still open. The fuse read path (`cells/fuse.sp`), which
+senses ten external fuses against rppd references and latches both codes in the always-on domain, is
+also built as a block outside the macro, with its guide in `doc/fuse.rst`.
 
 ## Datasheet
 
@@ -268,6 +270,7 @@ Longer runs and the time sum are make targets outside CI; the runs' results are 
 | `make model-ramp` | the model through a 100 ms always-on ramp with the core rail up, every wrong reset state counted | `doc/model.rst` |
 | `make model-burst` | the model through a thousand core-rail droops of seeded random depth and width, for seeds 1 to 3, every missed or false reset counted | `doc/model.rst` |
 | `make aon` | the always-on monitor's block benches (trim, codes, step response and current) at the corners and on 20 samples at typical, through `aon/aon.toml` | `doc/aon.rst` |
+| `make fuse` | the fuse read path's block bench (codes 0, 21, 10 and 31 on both groups, read time and current) at the corners, -40 and 85 °C, and on three samples, through `blocks/fuse.toml` | `doc/fuse.rst` |
 | `make seqflow` | the sequencer's place and route in the stock flow, with its slacks at the slow and fast corners | this README |
 | `make datasheet` | the datasheet's table and curves from a finished run | `doc/datasheet.rst` |
 | `make simtime` | sums the simulation time of the last `make test` by bench and fault, from the runner's logs and the decks' file times | this README |
@@ -332,6 +335,7 @@ not drawn, which is every whole-circuit row.
 | `signoff/` | the configuration, the locked limits copies and the pending list |
 | `crossings/` | the configuration of the crossing corners, which includes `signoff/dibor.toml` |
 | `aon/` | the configuration of the always-on monitor's block benches, outside CI |
+| `blocks/` | the configuration of the fuse read path's block bench, outside CI |
 | `tests/faults/` | planted faults, each a patch that `signoff` applies to a copy |
 | `tests/rules/` | known-answer cases of the rule script and its list of misses |
 | `tests/model/`, `tests/cases/model/` | known-answer tests of the model and its parameter reader, with their parameter files |
