@@ -237,7 +237,7 @@ could leave a trimmed part below 1.05 V. The least step must not be negative, be
 search keeps a trial bit only while the trip rises with the code. The planted fault
 ``string_piece_length`` makes both pieces of the string step between t12 and t13 ten times too long.
 
-The clean-clone CI run of 19151e4 gave the same figures at the three corners.
+The clean-clone CI runs of 19151e4 and 949359a gave the same figures at the three corners.
 
 Mismatch samples
 ----------------

@@ -24,7 +24,7 @@ comparator.
 ## Results
 
 The tables are the specification tables of the CI run of 25 December 2026 on a clean clone of commit
-19151e4 (`make test`, which runs `signoff run` on `signoff/dibor.toml` and then on
+949359a (`make test`, which runs `signoff run` on `signoff/dibor.toml` and then on
 `signoff/dibor_core.toml`), whose circuits, layouts, benches and configuration are unchanged since. The drawn
 core (vref, amp, iout and bias) is simulated from its extraction in every bench, and the other blocks from
 their schematics with estimated wire loads, so signoff calls every figure of the macro "on the schematic";
@@ -58,9 +58,9 @@ configuration ended at SIGNOFF OPEN and the drawn core's at SIGNOFF PASS.
 | self-checking bench of the sequencer around the model | at most 0 | 0 |  | typ | 0 | 0 | met |
 | outputs unknown after reset in Icarus | at most 0 | 0 |  | typ | 0 | 0 | met |
 | violations after detailed routing in the kit's stock flow | at most 0 | 0 |  | typ | 0 | 0 | met |
-| worst setup slack at the slow corner, 5% derate | at least 0 | 5.108 | ns | typ | 5.108 | 5.108 | met |
-| worst hold slack at the slow corner, 5% derate | at least 0 | 0.295 | ns | typ | 0.295 | 0.295 | met |
-| worst setup slack at the fast corner, 5% derate | at least 0 | 5.627 | ns | typ | 5.627 | 5.627 | met |
+| worst setup slack at the slow corner, 5% derate | at least 0 | 4.952 | ns | typ | 4.952 | 4.952 | met |
+| worst hold slack at the slow corner, 5% derate | at least 0 | 0.296 | ns | typ | 0.296 | 0.296 | met |
+| worst setup slack at the fast corner, 5% derate | at least 0 | 5.55 | ns | typ | 5.55 | 5.55 | met |
 | worst hold slack at the fast corner, 5% derate | at least 0 | 0.125 | ns | typ | 0.125 | 0.125 | met |
 | always-on rail at the first release of reset during the 10 us and 1 ms ramps | at least 2.5 | 2.5515 | V | fast_hot temp=85 tramp=0.001 | 2.5515 | 3.5998 | met on the schematic |
 | always-on rail at the first release of reset during the 1 ms ramp; on the 10 us ramp the release comes after the ramp ends, so only this ramp is bounded from above | at least 2.5, at most 2.95 | 2.5515 | V | fast_hot temp=85 tramp=0.001 | 2.5515 | 2.8896 | met on the schematic |
@@ -91,33 +91,35 @@ layout fault caught by LVS):
 | spaces beside wide lines on Metal1 to Metal5 and TopMetal2 below the kit's wide-line limits, own measurement | at most 0 | 0 |  | typ | 0 | 0 | met |
 | least space beside a wide line less its limit, within 2 um | at least 0 | 0.21 | um | typ | 0.21 | 0.21 | met |
 
-The CI run took 21 min 57 s of wall time on 8 cores, within the 25-minute limit, and its simulations,
-the planted faults' reruns included, ran for 141.1 core-minutes, within the 150-minute limit but above the
+The CI run took 20 min 13 s of wall time on 8 cores, within the 25-minute limit, and its simulations,
+the planted faults' reruns included, ran for 130.6 core-minutes, within the 150-minute limit but above the
 60 aimed at (`make simtime`, which sums the bench runner's and the model bench's ngspice times and the
 decks' file times; time that a run spends waiting for its die's trim code is not counted). The sequencer's
-place and route is not a simulation and is not in the sum: it took 181 s on two cores in that run. Four
+place and route is not a simulation and is not in the sum: it took 75 s on two cores in that run. Four
 transients stopped with "timestep too small" and went through in the runner's first rerun. The sum varies
-by about a tenth from run to run with the load of the machine, so the margin to 150 is thin. Most of the
-cut from the 160 to 176 core-minutes of the earlier runs came from starting the trip, trim-search, step,
-power-down and static-trip runs from the operating point (see the design failures).
+by about a tenth from run to run with the load of the machine: the clean-clone run of 19151e4, before the
+sequencer's select input and the first cuts of the always-on monitor and fuse read path (which are not in
+the macro and not in CI), took 21 min 57 s and 141.1 core-minutes. Most of the cut from the 160 to 176
+core-minutes of the earlier runs came from starting the trip, trim-search, step, power-down and static-trip
+runs from the operating point (see the design failures).
 
 | Bench | Runs | Core-minutes |
 |---|---|---|
-| trip | 69 | 78.2 |
-| whole | 10 | 14.8 |
-| powerdown | 18 | 11.9 |
-| powerup | 12 | 8.9 |
-| testmode | 3 | 6.0 |
-| series_gate_grounded fault, powerdown | 12 | 4.0 |
-| model | 3 | 3.6 |
-| step | 9 | 3.3 |
-| ready_slow | 23 | 2.1 |
+| trip | 69 | 69.9 |
+| powerdown | 18 | 12.1 |
+| whole | 10 | 12.0 |
+| powerup | 12 | 9.1 |
+| testmode | 3 | 6.2 |
+| series_gate_grounded fault, powerdown | 12 | 3.9 |
+| model | 3 | 3.9 |
+| step | 9 | 3.2 |
+| ready_slow | 23 | 2.0 |
 | startup, loops, burst, modelcodes, ready, tapsettle, iq, ibias, compdelay, lshift, outdelay | 55 | 6.5 |
-| string_piece_length fault, modelcodes | 3 | 0.9 |
-| seqtb and the trial_bit_sense fault (Icarus, about a second each) | 2 | 0.0 |
-| ibias of the drawn core | 9 | 0.9 |
+| string_piece_length fault, modelcodes | 3 | 1.0 |
+| seqtb and the trial_bit_sense fault (Icarus, about two seconds each) | 2 | 0.0 |
+| ibias of the drawn core | 9 | 0.8 |
 | rules of the drawn core | 3 | 0.0 |
-| all | 231 | 141.1 |
+| all | 231 | 130.6 |
 
 ## Set-up and use
 
