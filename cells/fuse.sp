@@ -148,14 +148,15 @@ xcw4 use vss cparasitic c=10f
 xcw5 useb vss cparasitic c=10f
 .ends fuse
 
-* Read step: out rises 120 to 150 ns after inb falls, and falls with it
+* Read step: out rises about 105 to 135 ns after inb falls, and falls with it
 .subckt fuse_delay vdda vss inb out outb
 
 * charge through rhigh, discharge at once
 xmp2 charge inb vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1
 xr1 charge ramp vss rhigh w=0.5u l=140u
 xmn2 ramp inb vss vss sg13_hv_nmos w=1u l=0.45u ng=1
-xc1 ramp vss cap_cmim w=16u l=16u
+* 15 um square keeps the ten steps within 2 us at slow_cold, -40 C, where rhigh is highest
+xc1 ramp vss cap_cmim w=15u l=15u
 
 * threshold at about half the rail
 * The devices are 8 um long because a 2 um pair drew about 50 uA of crowbar current at every step.

@@ -570,8 +570,12 @@ Wrong codes and clears at -40 C
    the testbench's ``fuse_en`` toggle at 3.0 us. The toggles now come at 3.6 us.
 
 Branches on for 2.09 us at slow_cold, -40 C
-   rhigh's temperature coefficient lengthens every step. Smaller step capacitors (14 um square) should
-   give about 1.6 us there and about 90 ns a bit at fast_hot. Not yet tried.
+   rhigh's temperature coefficient lengthens every step. Capacitors of 14 um square, together with a
+   longer upper divider (175 um units) and tail resistor (360 um) to cut the fast_hot read current,
+   gave 1.68 us there but two wrong bits at fast_hot (code 10 at -40 C and sample 1 of codes 0 and 10),
+   where the steps became too short for the slower comparator, and the read current barely fell. With
+   the divider and tail as before and 15 um capacitors, the branches are on for at most 1.88 us and
+   every code reads correctly.
 
 Mean read current 99 to 119 uA at fast_hot
    The 3.6 V supply and the bcs rppd raise the branch and tail currents. Longer upper divider units and

@@ -193,6 +193,15 @@ before each read and after the dip, and ``fuse_en`` and test mode selected as de
 budgets are not met: the branches stay on 2.09 us at slow_cold and -40 C (budget 2 us), the mean
 read current is 99 to 119 uA at fast_hot (budget 100 uA), and a run takes about 30 s.
 
+A second run of the same command with ``-j 6`` (on the commit that adds this paragraph) followed a
+change of the read steps' capacitors from 16 um to 15 um square. Every run of all 24 corner points and
+36 samples gave figures, and every code, clear and select check passed. ``current_us`` came to 1.47 to
+1.88 us at slow_cold (1.89 us on its samples at -40 C), inside the 2 us budget, and ``read_us`` to at
+most 2.05 us. Two figures still miss. The mean read current at fast_hot is 100 to 122 uA against
+100 uA, and the idle current after the read at slow_cold, -40 C is 131 to 136 nA against the 100 nA
+bound set for this block (8.3 nA at 85 C). Typical and fast_hot read in 1.17 to 1.48 us and 0.82 to
+1.00 us, with the hold after the read 63 to 159 ns over all points.
+
 Not done yet
 ------------
 
