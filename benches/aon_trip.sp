@@ -73,7 +73,7 @@ alter @vbit1[pwl] = [ 0 $&bit1 1u $&bit1 ]
 alter @vbit0[pwl] = [ 0 $&bit0 1u $&bit0 ]
 alter @vsa[pwl] = [ 0 2.88 1u 2.88 15u 2.74 15.6u 2.80 31.6u 2.96 ]
 alter @vtmsel[pwl] = [ 0 1 0.5u 1 0.51u 0 ]
-tran 50n 31.6u 0 400n
+tran 50n 31.6u 0 200n
 meas tran vref_v find vref at=1u
 meas tran low_start find low_aon at=1u
 if low_start > 0.7

@@ -217,7 +217,12 @@ Twenty mismatch samples at typical, 27 C (``tclsh scripts/aon.tcl``, its ``aon_t
 2.8055 V, and hysteresis between 57.8 and 65.0 mV where the rising trip was read. Samples 5 and 11
 stopped with "timestep too small" on the always-on rail node in the rising window, so their
 hysteresis is missing, and the script ended there, before the corners and samples of ``aon_codes``
-and ``aon_step``.
+and ``aon_step``. With the step cap of ``aon_trip`` cut from 400 ns to 200 ns, the slow_cold,
+-40 C run (``signoff sim aon/aon.toml aon_trip --corner slow_cold --at temp=-40``) trimmed to code 10
+with a falling trip of 2.7976 V, a rising trip of 2.8567 V and 59.1 mV of hysteresis, and samples 1 to
+11 at typical (``--corner typ --samples 11``) all ran, samples 5 and 11 included, with the same falling
+trips as before and hysteresis between 57.0 and 62.5 mV. The other corner points and the samples 12
+to 20 were not run again with the 200 ns cap.
 
 Each run of ``aon_step`` took 19 to 20 s of wall time, ``aon_codes`` 23 s and ``aon_trip`` 28 s with
 two runs at a time on the shared machine, so ``aon_codes`` and ``aon_trip`` are above the 20 s aimed at.
@@ -230,8 +235,6 @@ Not yet done
 - The model and the sequencer do not know the instance, its code or its pins.
 - The mismatch samples of ``aon_codes`` and ``aon_step`` and their corners did not run, because
   ``scripts/aon.tcl`` stops at the first failing step (two ``aon_trip`` samples stopped).
-- The slow_cold, -40 C run of ``aon_trip`` needs a smaller step cap or the kit's tighter tolerances
-  in the rising window.
 - vref falls by 8.2 mV and the bias current by 5.3 % at 2.5 V, so the reference's sinks leave
   saturation near there. The monitor still decides correctly at 2.5 V, but each millivolt of vref is
   3.3 mV of trip at 2.5 V. The sinks were not probed one by one.

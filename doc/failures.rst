@@ -541,7 +541,8 @@ Added current of 14.6 uA
    Four and two units bring it to 8.8 uA, and the step response stays at 145 ns.
 
 Timestep too small at slow_cold, -40 C
-   ``aon_trip`` stopped at 20.8 us in the rising window with a 400 ns step cap. It is open.
+   ``aon_trip`` stopped at 20.8 us in the rising window with a 400 ns step cap, and two of twenty
+   typical samples stopped there too. With a 200 ns cap the slow_cold run and both samples ran.
 
 Fuse read path block
 --------------------

@@ -25,7 +25,7 @@ comparator.
 
 The tables are the specification tables of the CI run of 25 December 2026 on a clean clone of commit
 949359a (`make test`, which runs `signoff run` on `signoff/dibor.toml` and then on
-`signoff/dibor_core.toml`), whose circuits, layouts, benches and configuration are unchanged since. The drawn
+`signoff/dibor_core.toml`), whose macro circuits, layouts, benches and configuration are unchanged since. The drawn
 core (vref, amp, iout and bias) is simulated from its extraction in every bench, and the other blocks from
 their schematics with estimated wire loads, so signoff calls every figure of the macro "on the schematic";
 the model's row compares the model with those transistors, and the sequencer's rows come from Icarus and the
