@@ -32,6 +32,16 @@ the falling trip (scaled by :math:`v_\mathrm{ref} / 0.76` V like the trip). In t
 tap k is always selected. The code range is 2.40 V (code 0) to 3.175 V (code 31). The string draws
 4.1 uA at 3.3 V.
 
+The tap selector is a two-level tree of NMOS switches: each tap passes to one of eight group nodes on
+its lower predecode line, and each group to the bus on its upper line. It needs 198 transistors
+against 278 for the one-hot selector of the core monitor. The group nodes slow the tap's settling
+after a code change, which matters only where the tap must settle in a few nanoseconds, and every
+macro simulation would evaluate 80 transistors fewer at every step. The figures under Results were
+made with a one-hot selector like the core's. With the tree, ``aon_trip`` at the six corner and
+temperature points, ``aon_codes`` and ``aon_step`` at typ (the commands under Results) gave the same
+codes and trips within 0.1 mV and the same current, and the step response rose from 145 to 147 ns
+(``low_aon``) and from 146 to 148 ns (``aon_ok``). The samples were not run again with the tree.
+
 The comparator bias is four tail units and two second-stage units, so i2 is half of itail as in the
 core comparator, at 40 % of its current. The 1 us response leaves room for that.
 
@@ -42,7 +52,7 @@ until the core rail is up and the trim pins are read. This errs on the side of r
 You regenerate the two generated cells with::
 
    tclsh scripts/gen_string.tcl -cell string_aon -rail vdda -step 0.025 -trip 2.80 -taps 34 0.76 800e3 > cells/string_aon.sp
-   tclsh scripts/gen_tapsel.tcl -cell tapsel_aon -offset 2 > cells/tapsel_aon.sp
+   tclsh scripts/gen_tapsel.tcl -cell tapsel_aon -offset 2 -tree 1 > cells/tapsel_aon.sp
 
 Without options both generators still write ``cells/string.sp`` and ``cells/tapsel.sp`` byte for
 byte (checked with ``cmp`` after the options were added).
