@@ -23,8 +23,8 @@ comparator.
 
 ## Results
 
-The tables are the specification tables of the CI run of 25 December 2026 on a clean clone of commit
-949359a (`make test`, which runs `signoff run` on `signoff/dibor.toml` and then on
+The tables are the specification tables of the CI run of 26 December 2026 on a clean clone of commit
+3baa230 (`make test`, which runs `signoff run` on `signoff/dibor.toml` and then on
 `signoff/dibor_core.toml`), whose macro circuits, layouts, benches and configuration are unchanged since. The drawn
 core (vref, amp, iout and bias) is simulated from its extraction in every bench, and the other blocks from
 their schematics with estimated wire loads, so signoff calls every figure of the macro "on the schematic";
@@ -91,35 +91,36 @@ layout fault caught by LVS):
 | spaces beside wide lines on Metal1 to Metal5 and TopMetal2 below the kit's wide-line limits, own measurement | at most 0 | 0 |  | typ | 0 | 0 | met |
 | least space beside a wide line less its limit, within 2 um | at least 0 | 0.21 | um | typ | 0.21 | 0.21 | met |
 
-The CI run took 20 min 13 s of wall time on 8 cores, within the 25-minute limit, and its simulations,
-the planted faults' reruns included, ran for 130.6 core-minutes, within the 150-minute limit but above the
+The CI run took 20 min 23 s of wall time on 8 cores, within the 25-minute limit, and its simulations,
+the planted faults' reruns included, ran for 132.2 core-minutes, within the 150-minute limit but above the
 60 aimed at (`make simtime`, which sums the bench runner's and the model bench's ngspice times and the
 decks' file times; time that a run spends waiting for its die's trim code is not counted). The sequencer's
-place and route is not a simulation and is not in the sum: it took 75 s on two cores in that run. Four
+place and route is not a simulation and is not in the sum: it took 76 s on two cores in that run. Four
 transients stopped with "timestep too small" and went through in the runner's first rerun. The sum varies
-by about a tenth from run to run with the load of the machine: the clean-clone run of 19151e4, before the
-sequencer's select input and the first cuts of the always-on monitor and fuse read path (which are not in
-the macro and not in CI), took 21 min 57 s and 141.1 core-minutes. Most of the cut from the 160 to 176
+by about a tenth from run to run with the load of the machine: a clean-clone run of 949359a, with the same
+macro, gave the same tables in 20 min 13 s and 130.6 core-minutes, and one of 19151e4, before the
+sequencer's select input, took 21 min 57 s and 141.1 core-minutes. Most of the cut from the 160 to 176
 core-minutes of the earlier runs came from starting the trip, trim-search, step, power-down and static-trip
-runs from the operating point (see the design failures).
+runs from the operating point (see the design failures). The always-on monitor and the fuse read path are
+built as blocks outside the macro and are not in CI.
 
 | Bench | Runs | Core-minutes |
 |---|---|---|
-| trip | 69 | 69.9 |
-| powerdown | 18 | 12.1 |
-| whole | 10 | 12.0 |
-| powerup | 12 | 9.1 |
-| testmode | 3 | 6.2 |
-| series_gate_grounded fault, powerdown | 12 | 3.9 |
+| trip | 69 | 71.5 |
+| whole | 10 | 13.7 |
+| powerdown | 18 | 11.3 |
+| powerup | 12 | 9.0 |
+| testmode | 3 | 6.3 |
 | model | 3 | 3.9 |
+| series_gate_grounded fault, powerdown | 12 | 3.6 |
 | step | 9 | 3.2 |
 | ready_slow | 23 | 2.0 |
-| startup, loops, burst, modelcodes, ready, tapsettle, iq, ibias, compdelay, lshift, outdelay | 55 | 6.5 |
-| string_piece_length fault, modelcodes | 3 | 1.0 |
+| startup, loops, burst, modelcodes, ready, tapsettle, iq, ibias, compdelay, lshift, outdelay | 55 | 6.1 |
+| string_piece_length fault, modelcodes | 3 | 0.9 |
 | seqtb and the trial_bit_sense fault (Icarus, about two seconds each) | 2 | 0.0 |
-| ibias of the drawn core | 9 | 0.8 |
+| ibias of the drawn core | 9 | 0.6 |
 | rules of the drawn core | 3 | 0.0 |
-| all | 231 | 130.6 |
+| all | 231 | 132.2 |
 
 ## Set-up and use
 
