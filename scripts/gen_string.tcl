@@ -18,33 +18,7 @@ set mid_trip 1.08
 set tap_count 35
 
 # Read the options, then the positional arguments
-set positional {}
-while {[llength $argv] > 0} {
-    set argv [lassign $argv word]
-    switch -- $word {
-        -cell - -rail - -step - -trip - -taps {
-            if {[llength $argv] == 0} {
-                puts stderr "gen_string: option $word needs a value"
-                exit 1
-            }
-            set argv [lassign $argv value]
-            switch -- $word {
-                -cell { set cell $value }
-                -rail { set rail $value }
-                -step { set step $value }
-                -trip { set mid_trip $value }
-                -taps { set tap_count $value }
-            }
-        }
-        default {
-            if {[string match -* $word] && ![string is double -strict $word]} {
-                puts stderr "gen_string: unknown option $word"
-                exit 1
-            }
-            lappend positional $word
-        }
-    }
-}
+set positional [read_options gen_string {-cell cell -rail rail -step step -trip mid_trip -taps tap_count} $argv]
 if {[llength $positional] > 2} {
     puts stderr "gen_string: at most two positional arguments, VREF and RTOT_OHM"
     exit 1

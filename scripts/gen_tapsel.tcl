@@ -15,18 +15,9 @@ set cell tapsel
 set tree 0
 
 # Read the options
-while {[llength $argv] > 0} {
-    set argv [lassign $argv word]
-    if {$word ni {-cell -offset -tree} || [llength $argv] == 0} {
-        puts stderr "gen_tapsel: unknown option or missing value at '$word'"
-        exit 1
-    }
-    set argv [lassign $argv value]
-    switch -- $word {
-        -cell { set cell $value }
-        -offset { set offset $value }
-        -tree { set tree $value }
-    }
+if {[llength [read_options gen_tapsel {-cell cell -offset offset -tree tree} $argv]] > 0} {
+    puts stderr "gen_tapsel: takes options only, no positional arguments"
+    exit 1
 }
 if {$tree ni {0 1}} {
     puts stderr "gen_tapsel: tree must be 0 or 1, got '$tree'"

@@ -10,3 +10,27 @@ proc tap_header {cell supply count} {
     }
     return $lines
 }
+
+# Set the caller's variables from -name value options; NAMES maps each option to its variable.
+# Return the remaining positional words, and exit on an unknown option or a missing value.
+proc read_options {tool names arguments} {
+    set positional {}
+    while {[llength $arguments] > 0} {
+        set arguments [lassign $arguments word]
+        if {[dict exists $names $word]} {
+            if {[llength $arguments] == 0} {
+                puts stderr "$tool: option $word needs a value"
+                exit 1
+            }
+            set arguments [lassign $arguments value]
+            upvar 1 [dict get $names $word] variable
+            set variable $value
+        } elseif {[string match -* $word] && ![string is double -strict $word]} {
+            puts stderr "$tool: unknown option $word"
+            exit 1
+        } else {
+            lappend positional $word
+        }
+    }
+    return $positional
+}
