@@ -79,9 +79,11 @@ again once the rail rises above the rising trip, which lies three steps higher. 
 fallen. The high level of ``rst_n`` is the core rail.
 
 At power-up ``rst_n`` is held low with no bias at all. The ready block releases the reset request only
-after the bias current has come up, the always-on rail has passed its release level and a delay of
-about 5 us has let ``vref`` settle. Reset then follows the comparator. When the always-on rail drops
-while the core rail is still held up, a core-domain pull-down keeps ``rst_n`` low.
+after the bias current has come up, the always-on rail has passed its release level and a fixed delay
+of about 5 us has passed. ``vref`` can still lie above its final value then, so for a short time after
+the release the trip is higher than its trimmed value. Reset then follows the comparator. When the
+always-on rail drops while the core rail is still held up, a core-domain pull-down keeps ``rst_n``
+low.
 
 Electrical characteristics
 --------------------------
